@@ -1,0 +1,32 @@
+# ELAST build, benches and tests
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build unit signoff test main pending clean
+
+all: build
+
+include logic.mk
+
+build: cosim
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means the rest is on the pending list.
+signoff: build
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+# Main job: reset, 64-cycle calibration, static 1.70 V read and the droop reads at tt
+main: build
+	$(SIGNOFF) sim signoff/elast.toml droop --corner tt
+
+clean:
+	rm -rf build

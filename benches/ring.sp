@@ -1,0 +1,95 @@
+ELAST ring frequency at the count buffer output, vring from vmon through path A
+
+* One ring per rail level, each with its own source, counter load and bench drivers
+.subckt ring_case vmon_level out vring vdda vccd ring_preset ring_run cal_run
+rsource vmon_level vmon 2
+rcal_string vcal 0 10k
+rpath_a vdda path_a_on 200
+rpath_b vdda path_b_gate 200
+rarmed 0 meas_armed 200
+raperture 0 aperture 200
+xcore vmon vcal vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate tap ring_core
+xbuffer tap out vring vccd 0 count_buffer
+xgate out vccd 0 0 vccd vccd gclk sky130_fd_sc_hd__dlclkp_1
+xtoggle gclk toggle_n vccd 0 0 vccd vccd toggle toggle_n sky130_fd_sc_hd__dfrbp_1
+.ends ring_case
+
+* Supplies
+vdda vdda_source 0 {vdd}
+rdda vdda_source vdda 5
+vccd vccd_source 0 {vccd}
+rccd vccd_source vccd 2
+
+* Ring reset, then run
+vpreset preset_source 0 pwl(0 {vccd} 15n {vccd} 15.1n 0)
+rpreset preset_source ring_preset 200
+vrun run_source 0 pwl(0 0 18n 0 18.1n {vccd})
+rrun run_source ring_run 200
+vcalrun calrun_source 0 pwl(0 0 20n 0 20.1n {vccd})
+rcalrun calrun_source cal_run 200
+
+* Rail levels
+vmon150 level150 0 1.50
+vmon165 level165 0 1.65
+vmon180 level180 0 1.80
+vmon195 level195 0 1.95
+x150 level150 out150 vring150 vdda vccd ring_preset ring_run cal_run ring_case
+x165 level165 out165 vring165 vdda vccd ring_preset ring_run cal_run ring_case
+x180 level180 out180 vring180 vdda vccd ring_preset ring_run cal_run ring_case
+x195 level195 out195 vring195 vdda vccd ring_preset ring_run cal_run ring_case
+
+.control
+set num_threads=1
+save v(vccd) v(out150) v(out165) v(out180) v(out195) v(vring150) v(vring165) v(vring180) v(vring195) i(vmon195) i(vmon180)
+tran 20p 130n
+let logic_rail = -1
+meas tran logic_rail find v(vccd) at=1n
+let half = logic_rail / 2
+let ok = 1
+
+* Period over six cycles after settling
+foreach level 150 165 180 195
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(out$level)=$&half rise=3
+  meas tran t_last when v(out$level)=$&half rise=9
+  if (t_first < 0) | (t_last <= t_first)
+    echo "error: no oscillation at level $level"
+    let ok = 0
+  else
+    let f_$level = 6 / (t_last - t_first) / 1e6
+    let rail_$level = -1
+    meas tran rail_$level avg v(vring$level) from=t_first to=t_last
+  end
+end
+
+if ok
+  let current_195 = 1
+  let current_180 = 1
+  meas tran current_195 avg i(vmon195) from=60n to=120n
+  meas tran current_180 avg i(vmon180) from=60n to=120n
+  if (current_195 >= 0) | (current_180 >= 0) | (rail_165 < 1) | (rail_180 <= rail_165)
+    echo "error: rail or supply current not measured"
+    let ok = 0
+  end
+end
+
+if ok
+  let sensitivity = ln(f_180 / f_165) / (rail_180 - rail_165)
+  let ua195 = -current_195 * 1e6
+  let ua180 = -current_180 * 1e6
+  echo "fmax_mhz = $&f_195"
+  echo "fmin_mhz = $&f_150"
+  echo "f165_mhz = $&f_165"
+  echo "f180_mhz = $&f_180"
+  echo "sensitivity = $&sensitivity"
+  echo "vring150_v = $&rail_150"
+  echo "vring165_v = $&rail_165"
+  echo "vring180_v = $&rail_180"
+  echo "vring195_v = $&rail_195"
+  echo "ring_current_195_ua = $&ua195"
+  echo "ring_current_180_ua = $&ua180"
+end
+.endc
+
+.end

@@ -1,0 +1,76 @@
+ELAST taps bench: calibration rail error at each tap, ring running from vcal
+.include ../spice/regulator.spice
+
+* supplies and references
+vdda_source vdda_in 0 {vdd}
+rdda vdda_in vdda 1
+vccd_source vccd_in 0 {vccd}
+rccd vccd_in vccd 1
+vref_source vref_in 0 1.2
+rref vref_in vref 100
+ibias_source vdda ibias 10u
+vmon_source vmon_in 0 1.8
+rmon vmon_in vmon 1
+
+* sequencer levels at vccd swing: regulator, path B and ring at 50 ns, taps every 400 ns
+venable enable_source 0 pwl(0 0 50n 0 50.1n {vccd})
+renable enable_source enable_in 200
+vpath_b path_b_source 0 pwl(0 0 50n 0 50.1n {vccd})
+rpath_b path_b_source path_b_in 200
+vsel0 sel0_source 0 pwl(0 {vccd} 450n {vccd} 450.1n 0)
+rsel0 sel0_source sel0_in 200
+vsel1 sel1_source 0 pwl(0 0 450n 0 450.1n {vccd} 850n {vccd} 850.1n 0)
+rsel1 sel1_source sel1_in 200
+vsel2 sel2_source 0 pwl(0 0 850n 0 850.1n {vccd} 1250n {vccd} 1250.1n 0)
+rsel2 sel2_source sel2_in 200
+vsel3 sel3_source 0 pwl(0 0 1250n 0 1250.1n {vccd})
+rsel3 sel3_source sel3_in 200
+vcal_run cal_run_source 0 pwl(0 0 50n 0 50.1n {vccd})
+rcal_run cal_run_source cal_run 50
+vring_run ring_run_source 0 {vccd}
+rring_run ring_run_source ring_run 50
+vlow low_source 0 0
+rlow_aperture low_source aperture 50
+rlow_armed low_source meas_armed 50
+rlow_preset low_source ring_preset 50
+rlow_path_a low_source path_a_on 200
+
+* level shifters, as in the IP
+xshift_regulator enable_in reg_on reg_off vccd vdda 0 level_shifter
+xshift_path_b path_b_in path_b_on path_b_gate vccd vdda 0 level_shifter
+xshift_tap0 sel0_in tap0 tap0_off vccd vdda 0 level_shifter
+xshift_tap1 sel1_in tap1 tap1_off vccd vdda 0 level_shifter
+xshift_tap2 sel2_in tap2 tap2_off vccd vdda 0 level_shifter
+xshift_tap3 sel3_in tap3 tap3_off vccd vdda 0 level_shifter
+
+* regulator and the ring on vcal through path B
+xregulator vcal vref ibias reg_on reg_off tap0 tap1 tap2 tap3 vdda 0 regulator
+xring vmon vcal vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate ring_tap ring_core
+cbuffer_input ring_tap 0 5f
+
+.control
+set num_threads=1
+tran 1n 1650n 0 50p
+
+* mean of vcal over the last 100 ns of each tap against vref times the tap ratio
+let reference = 0
+meas tran reference avg v(vref) from=1550n to=1650n
+let mean0 = 0
+let mean1 = 0
+let mean2 = 0
+let mean3 = 0
+meas tran mean0 avg v(vcal) from=350n to=450n
+meas tran mean1 avg v(vcal) from=750n to=850n
+meas tran mean2 avg v(vcal) from=1150n to=1250n
+meas tran mean3 avg v(vcal) from=1550n to=1650n
+if reference > 1.1 and mean0 > 1 and mean1 > 1 and mean2 > 1 and mean3 > 1
+  let error_1v50_mv = 1e3*(mean0 - 1.25*reference)
+  let error_1v65_mv = 1e3*(mean1 - 1.375*reference)
+  let error_1v80_mv = 1e3*(mean2 - 1.5*reference)
+  let error_1v95_mv = 1e3*(mean3 - 1.625*reference)
+  print error_1v50_mv error_1v65_mv error_1v80_mv error_1v95_mv
+else
+  echo "taps: vcal or vref missing, no figures"
+end
+.endc
+.end

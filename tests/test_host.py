@@ -1,0 +1,88 @@
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "host"))
+import elast_host  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def exponential_table(per_volt=0.9, at_1v50=400.0):
+    return [at_1v50 * math.exp(per_volt * (volts - 1.5)) for volts in elast_host.TAP_VOLTS]
+
+
+def pulsed_count(volts, per_volt=0.9, at_1v50=400.0, pulses=64, pulse_ns=4.0, window_cycles=64):
+    rate = at_1v50 * math.exp(per_volt * (volts - 1.5)) / (window_cycles * elast_host.CLOCK_NS)
+    return rate * pulses * pulse_ns - 0.5
+
+
+def test_static_read_known_answer():
+    volts = elast_host.read_voltage(pulsed_count(1.70), exponential_table(), 64, 64, 4.0)
+    assert volts == pytest.approx(1.70, abs=0.5e-3)
+
+
+def test_pulse_count_scaling_is_not_off_by_two():
+    volts = elast_host.read_voltage(pulsed_count(1.70, pulses=32), exponential_table(), 64, 64, 4.0)
+    assert volts < 1.0
+
+
+def test_sixteen_cycle_table():
+    table = [entry * 16 / 64 for entry in exponential_table()]
+    volts = elast_host.read_voltage(pulsed_count(1.62), table, 16, 64, 4.0)
+    assert volts == pytest.approx(1.62, abs=0.5e-3)
+
+
+def test_error_sign_is_read_minus_reference():
+    values = {"vref_v": 1.2, "static_count": pulsed_count(1.72), "static_ref_v": 1.70}
+    values.update({f"table{index}": entry for index, entry in enumerate(exponential_table())})
+    errors = elast_host.errors_mv(values, 64, [("static_error_mv", "static", 64, 4.0)])
+    assert errors["static_error_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_interpolation_passes_through_taps_and_is_monotone():
+    logs = [math.log(entry) for entry in (400, 470, 520, 600)]
+    taps = list(elast_host.TAP_VOLTS)
+    for log_count, volts in zip(logs, taps):
+        assert elast_host.pchip(logs, taps, log_count) == pytest.approx(volts)
+    points = [logs[0] + (logs[-1] - logs[0]) * step / 200 for step in range(201)]
+    read = [elast_host.pchip(logs, taps, point) for point in points]
+    assert all(later >= earlier for earlier, later in zip(read, read[1:]))
+
+
+def test_falling_table_is_refused():
+    with pytest.raises(ValueError):
+        elast_host.read_voltage(90, [600, 520, 470, 400], 64, 64, 4.0)
+
+
+def test_post_step_on_a_run_log(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "read_run.log", tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert elast_host.main(["64", "static_error_mv:static:64:4"]) == 0
+    printed = capsys.readouterr().out.strip()
+    name, value = printed.split(" = ")
+    assert name == "static_error_mv" and abs(float(value)) < 0.5
+
+
+def test_post_step_fails_on_missing_entry(tmp_path, monkeypatch):
+    text = (CASES / "read_run.log").read_text().replace("table2", "tableX")
+    (tmp_path / "run.log").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert elast_host.main(["64", "static_error_mv:static:64:4"]) != 0
+
+
+def test_post_step_fails_on_garbled_value(tmp_path, monkeypatch):
+    shutil.copy(CASES / "read_garbled.log", tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        elast_host.main(["64", "static_error_mv:static:64:4"])
+
+
+def test_post_step_fails_without_run_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        elast_host.main(["64", "static_error_mv:static:64:4"])

@@ -1,0 +1,76 @@
+# ELAST supply-droop monitor
+
+ELAST reads the 1.8 V core rail of a SKY130 motor-control chip during PWM switching edges. A gated ring oscillator runs from the rail while an aperture pulse is high, and a ripple counter counts its cycles. Transmission gates inside the ring hold every stage input mid-transition while the aperture is low, so phase accumulates across many short pulses and a train of 4 ns apertures reads like one continuous window. This is the gated oscillator with intermediate voltage preservation of Ogasahara, Hashimoto and Onoye ("Dynamic Supply Noise Measurement Circuit Composed of Standard Cells Suitable for In-Site SoC Power Integrity Verification", sections II.A and II.B).
+
+At power-up the sequencer switches the ring onto a regulated calibration rail (vcal), counts 64 clock cycles (or 16) at 1.50, 1.65, 1.80 and 1.95 V, and stores the four counts. A read is the count of a pulse train. The host scales it to the calibration window, adds half a count (every read starts from a known ring phase) and inverts the table by monotone cubic interpolation in ln(count) against voltage (`host/elast_host.py`).
+
+```
+ vmon ──┤path A├──┐                                     ┌──────────────────────┐
+                  ├─ vring ── ring_core ── count_buffer ─► dlclkp ─► dfrbp ─►   │ elast_logic
+ vcal ──┤path B├──┘  (NAND, 4 inverters,    (vring to vccd,  (kit cells,        │ (sequencer, counter
+   ▲                  hold gates, enable      Schmitt input)   transistor level) │  bits 11..1, table)
+   │                  gate ◄── aperture pin, mode levels                         └──────────────────────┘
+   │
+ regulator: soft start ─► ota ─► PMOS pass ─► vcal ─► tap_string (res_high_po, tap switches) ─► ota
+ vref 1.2 V, ibias 10 uA         level shifters vccd ─► vdda: path A, path B, regulator enable, taps
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, GNU make, g++ and Python 3 with pytest. `.ci/run` installs the Debian and PyPI packages and stops if one of the others is missing.
+
+Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which the tests print at the end.
+
+```
+make main    # reset, 64-cycle calibration, static 1.70 V read and the droop reads at tt
+make test    # unit tests, then signoff run on every configuration in signoff/, then the pending list
+```
+
+`make main` prints the table (`table0` to `table3`), the read counts and the read errors in mV. `make test` is what CI runs.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| ring_core | spice/ring_core.spice | NAND and four inverters with a hold gate before every stage, enable gate, ring reset, rail paths A and B, path A driver on max(vdda, vmon), vring decoupling |
+| count_buffer | spice/count_buffer.spice | Schmitt input on vring, output at vccd swing |
+| level_shifter | spice/level_shifter.spice | vccd to vdda, off by default while vccd is absent |
+| ota | spice/ota.spice | two-stage Miller OTA, g5v0d10v5 PMOS pair |
+| tap_string | spice/tap_string.spice | res_high_po_2p85 string and four tap switches |
+| regulator | spice/regulator.spice | soft start, OTA, pass device with replica park, string, vcal decoupling |
+| elast | spice/elast.spice | the analog IP with the clock gate and counter bit 0 (kit cells) |
+| elast_logic | rtl/ | sequencer, counter bits 11 to 1, table (see rtl/README.md) |
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdda | supply | 3.0 to 3.6 V | regulator, level shifters, switch gates |
+| vccd | supply | 1.62 to 1.98 V | logic, count buffer output |
+| vss | ground | 0 | |
+| vmon | input | 1.50 to 1.95 V | monitored core rail |
+| vref | input | 1.2 V | reference |
+| ibias | input | 10 uA | bias current into the pin |
+| clk | input | vccd | 50 MHz |
+| rst_n | input | vccd | asynchronous assert, synchronous release. Must stay low until vdda, vref and ibias are valid. |
+| short_window | input | vccd | 16-cycle calibration window, sampled at reset release |
+| aperture | input | vccd | ring enable in measurement mode. Must stay low from reset until cal_done and during a count clear. |
+| count_clear | input | vccd | clears the counter and resets the ring phase, only while the ring is halted |
+| table_select[1:0] | input | vccd | table entry shown on table_count |
+| count[11:0] | output | vccd | counter, valid while the ring is halted |
+| table_count[11:0] | output | vccd | stored calibration count |
+| cal_done | output | vccd | table valid, measurement mode |
+
+## Benches
+
+Each bench is a plain ngspice deck under `benches/`, listed in `signoff/elast.toml`. The minutes below are wall-clock times of one run on this machine, measured in the sign-off run named under Results.
+
+BENCH_TABLE
+
+## Open items
+
+Every row of the specification that is not yet met, and every part not yet built (the Python model, the OpenROAD flow, the ring core layout, the power-sequence bench and the planted faults), stands in `signoff/pending` with its reason. CI prints that list after the sign-off run. The design review and its coverage are in `doc/design_review.rst`, and design failures met on the way are in `doc/failures/`.

@@ -1,0 +1,110 @@
+# elast_logic
+
+elast_logic is the digital part of ELAST: the calibration sequencer, the upper eleven bits of the ring counter and the four-entry count table. It runs from vccd on a 50 MHz clock. Bit 0 of the counter and the clock gate in front of it are kit cells outside the logic (sky130_fd_sc_hd__dfrbp_1 and sky130_fd_sc_hd__dlclkp_1), because they see the ring at up to 500 MHz.
+
+| File | Contents |
+|---|---|
+| elast_logic.sv | sequencer, synchronisers, table |
+| ripple_counter.sv | counter bits 11 to 1 |
+| elast_logic_cosim.sv | top for ngspice d_cosim, one input and one output vector |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz clock |
+| rst_n | input | reset, asserted asynchronously and released through two flops. It must stay low until vdda, vref and ibias are valid. |
+| short_window | input | 16-cycle windows when high, 64-cycle windows when low. Sampled once at reset release. |
+| aperture | input | the measurement pin. It also goes straight to the enable gate in ring_core, and the logic only uses it to decide when to arm. It must stay low from reset until cal_done, and during a count clear. |
+| count_clear | input | a rising edge clears the counter and resets the ring phase. Taken only in measurement mode while the ring is halted. |
+| table_select[1:0] | input | table entry shown on table_count |
+| count_q0 | input | Q of the kit flop that holds counter bit 0, clocked by the clock gate output |
+| cal_run | output | ring enable during calibration |
+| meas_armed | output | lets aperture enable the ring |
+| ring_preset | output | ring enable during the phase reset |
+| ring_run | output | second input of the ring NAND. Low stops the ring. |
+| path_a_en | output | ring rail from vmon |
+| path_b_en | output | ring rail from vcal |
+| reg_en | output | regulator enable |
+| tap_en[3:0] | output | tap select, one-hot, tap 0 is 1.50 V |
+| window | output | GATE of the clock gate |
+| count_reset_b | output | RESET_B of the bit 0 flop, and the reset of counter bits 11 to 1 |
+| count[11:0] | output | counter, {bits 11 to 1, count_q0}. Valid while the ring is halted. |
+| table_count[11:0] | output | table entry chosen by table_select |
+| cal_done | output | the table is valid and measurement mode has started |
+
+The ring_core enable is cal_run | ring_preset | (meas_armed & aperture). Every output that drives an analog block is a flop output, so it cannot glitch.
+
+## Calibration
+
+After reset release the sequencer turns on the regulator, selects path B and tap 0 and starts the ring. The ring then runs on vcal until the last count is stored, so the regulator sees a constant load. For each tap we wait 25 cycles (500 ns) for vcal to settle, clear the counter, open the clock gate for 64 or 16 cycles and close it. The next tap is selected at the same edge, and the count is stored two cycles later while the next settle runs. The two cycles let the last gated ring edge ripple through the counter.
+
+Cycle n below is the n-th rising clock edge after rst_n rises, counting from 0. Edge n comes at most (n + 1) x 20 ns after the release.
+
+| Event | 16-cycle | 64-cycle |
+|---|---|---|
+| reg_en, path_b_en, tap_en[0], cal_run and ring_run rise | 2 | 2 |
+| counter released for tap 0 | 26 | 26 |
+| tap 0 window open, close (tap 1 selected) | 27, 43 | 27, 91 |
+| tap 0 stored | 45 | 93 |
+| tap 1 clear, window open, close, store | 66, 68, 84, 86 | 114, 116, 180, 182 |
+| tap 2 clear, window open, close, store | 107, 109, 125, 127 | 203, 205, 269, 271 |
+| tap 3 clear, window open, close | 148, 150, 166 | 292, 294, 358 |
+| tap 3 stored. cal_run, path_b_en and ring_run fall, ring_preset rises, counter cleared | 168 | 360 |
+| path_a_en rises, reg_en and tap_en fall, window opens for good | 169 | 361 |
+| ring_preset falls | 170 | 362 |
+| ring_run rises | 171 | 363 |
+| count_reset_b and meas_armed rise | 172 | 364 |
+| cal_done rises | 173 | 365 |
+
+A clear during calibration holds count_reset_b low for one cycle, two cycles before the window opens, while the gate is closed. With 16-cycle windows cal_done comes at most 3.48 us after the release (3.47 us in the testbenches, first edge 10 ns after the release).
+
+## Measurement mode
+
+The aperture is armed one cycle before cal_done, and only once the synchronised aperture has been seen low. If the host holds aperture high through the end of calibration, meas_armed and cal_done wait for it to fall, so the ring never starts on a pulse that began before arming (finding R8 of the design review). In measurement mode the clock gate stays open, and the ring runs only while aperture is high.
+
+Each counter clear with the ring halted also resets the ring phase, so a read starts from a known phase (finding R5):
+
+1. ring_preset rises and ring_run, count_reset_b and meas_armed fall.
+2. Two cycles later ring_preset falls.
+3. One cycle later ring_run rises.
+4. One cycle later count_reset_b and meas_armed rise.
+
+The calibration tail runs the same steps. count_clear is synchronised and taken on its rising edge, only in measurement mode. A clear asked for while aperture is high waits until aperture has been seen low. Once started, the steps run to the end even if count_clear falls on the way, and one rising edge gives one clear.
+
+## Timing exceptions
+
+Counter bits 11 to 1 toggle on the falling edge of the bit below, so each is a generated clock. The path from the counter (count_q0 and bits 11 to 1) to the table registers and to the count port is read only while the clock gate is closed or the ring is halted. A store comes two cycles after the gate closes, and the host reads count after an aperture train. This is the written reason for the false path from the counter clocks to clk. aperture, count_clear and short_window are asynchronous and go through two-flop synchronisers. rst_n is released through the reset synchroniser.
+
+## ngspice model
+
+`make cosim` builds build/logic/elast_logic.so with Verilator and writes build/logic/elast_logic_model.spice, the d_cosim model card with the absolute path of the library. benches/logic_cosim.spice includes that card and defines the subcircuit elast_logic_cosim. Its ports are vccd, vss, the inputs in the order below and then the outputs in the order below, with bus bits from the MSB down.
+
+A d_cosim vector is given MSB first, so element 0 of the input vector is digital_in[7].
+
+| Element | digital_in | Element | digital_out |
+|---|---|---|---|
+| 0 | clk | 0 to 6 | cal_run, meas_armed, ring_preset, ring_run, path_a_en, path_b_en, reg_en |
+| 1 | rst_n | 7 to 10 | tap_en0, tap_en1, tap_en2, tap_en3 |
+| 2 | short_window | 11 to 13 | window, count_reset_b, cal_done |
+| 3 | aperture | 14 to 25 | count11 down to count0 |
+| 4 | count_clear | 26 to 37 | table_count11 down to table_count0 |
+| 5, 6 | table_select1, table_select0 | | |
+| 7 | count_q0 | | |
+
+The inputs pass through adc_bridge models with the threshold at vccd/2. The outputs that drive analog blocks (cal_run to count_reset_b) leave through dac bridges with 100 ps edges into sky130_fd_sc_hd__buf_2 cells on vccd, so the blocks see a kit driver. cal_done, count and table_count come straight from dac bridges. Every bridge delay is set to 10 ps, because XSPICE defaults to 1 ns.
+
+The card holds an absolute path, so one file serves a plain ngspice run started in the project root and a run by signoff in its own folder. signoff also replaces `$ROOT` in a deck with the project root, but ngspice itself does not, so a card written with `$ROOT` would only load under signoff. The path keeps its case only while the .model line has exactly two double quotes, so no sim_args are added. Note that ngspice goes on simulating without the logic when the library does not load, and only prints a message ending in "failed to load simulation binary".
+
+The build follows ngspice's vlnggen script, except that it patches the Verilator shim for output vectors wider than 32 bits (see the failure note on wide d_cosim output vectors). It needs verilator, g++ and an installed ngspice, and nothing from the home directory.
+
+During the windows ngspice prints "XSPICE time is behind vtime" when it rejects a time step after the logic has already seen a count_q0 edge. The model is level-driven, so it sees the same level again after the step is redone, and the stored counts are exact.
+
+## Testbenches
+
+| Target | Testbench | Figure |
+|---|---|---|
+| make logic-bench | benches/logic/logic_tb.sv around benches/logic/ring_model.sv | failures |
+| make logic-reset | benches/logic/reset_tb.sv | unknown_outputs |
+
+The ring model stands in for ring_core, the clock gate and the bit 0 flop. It runs at 150, 200, 250 and 300 MHz on taps 0 to 3 and at 220 MHz on path A. It keeps its phase while enable is low and returns to phase zero on a preset. The testbench checks every output against the sequence above, cycle by cycle, for a 64-cycle and a 16-cycle calibration. It also checks that each stored count equals the gated ring edges and is within one count of the ring frequency times the window. The other cases are the mode changes of finding R8 (short_window toggled at each tap and in the middle of windows, count_clear pulsed during calibration, aperture high through cal_done), host clears released in the middle of the preset and one cycle long, a clear asked for while aperture runs the ring, two reads of the same pulse train from a reset phase, and a reset during measurement. The reset test starts with every flop unknown, asserts rst_n with no clock and then with eight clocks, and counts the output bits that were ever unknown through the first 200 cycles after the release.
