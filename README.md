@@ -17,7 +17,29 @@ At power-up the sequencer switches the ring onto a regulated calibration rail (v
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run` of `signoff/elast.toml` on a clean clone of commit 7ac07e6 on 2026-12-22, the run made by `.ci/run`. Where a row runs at several corners the worst is given, with its corner. The verdict of that run was SIGNOFF OPEN: every row below is met, and what failed stands in `signoff/pending`.
+
+| Row | Limit | Figure | Worst at | Bench |
+|---|---|---|---|---|
+| static_read_64 (64-cycle calibration, static 1.70 V read) | within 25 mV | +9.1 mV | tt | droop |
+| droop_0ns / 5ns / 10ns / 15ns | within 30 mV | +5.5 / +14.8 / +17.6 / +8.3 mV | tt | droop |
+| static_read_16 | within 45 mV | +24.2 mV (tt +8.8, ss_cold +4.3) | ff_hot | cal16 |
+| calibration_time_16 | at most 3.5 us | 3.46 us | every corner | cal16 |
+| calibration_power | at most 1.4 mW | 0.48 mW | tt | cal16 |
+| pulsed_vs_continuous | at most 3 counts | 0.42 counts (pulse error +10.3 ps) | tt, vring 1.95 V | gating |
+| ring_frequency | at most 500 MHz | 400.6 MHz | ff_hot, -40 C | ring |
+| tap_1v50 / 1v65 / 1v80 / 1v95 (mean +- 3 sigma, 20 samples) | within 12 mV | 9.2 / 5.1 / 5.3 / 5.6 mV | ss_cold | taps |
+| phase_margin_idle | at least 50 deg | 57.6 deg | ff_hot | loop |
+| phase_margin_running | at least 50 deg | 56.3 deg | tt | loop |
+| regulator_settling | at most 500 ns | 424 ns | ss_cold | loop |
+| logic_bench | 0 failed checks | 0 | RTL | logic |
+| logic_reset | 0 unknown outputs | 0 | RTL | reset |
+| static_read_error, model_agreement | model | not measured, the model is not built | | |
+| flow rows (route, antenna, slacks) | flow | not measured, the flow is not built | | |
+
+The same run printed these figures outside the rows. The ring runs from 108 MHz (ss_cold, -40 C, 1.50 V) to 401 MHz (ff_hot, -40 C, 1.95 V), and its sensitivity d(ln f)/dV between 1.65 and 1.80 V is 1.22 to 2.01 per V over the corners and both temperatures. In the droop run the 64-cycle table is 199, 270, 339 and 406 counts, and the 64-pulse reads count 59 (static), 65, 59, 58 and 64 (delays 0 to 15 ns). In the cal16 runs the mean of vcal over each window lies within 0.54 mV of its tap at every corner. Peak vring at start-up is 1.962 V (ff_hot).
+
+Note that every read error is positive. The per-pulse aperture error is +10 ps at 1.95 V but grows to about +55 ps at 1.50 V (hand runs of the gating bench at tt), which is the first thing to trim.
 
 ## Getting started
 
@@ -69,7 +91,17 @@ make test    # unit tests, then signoff run on every configuration in signoff/, 
 
 Each bench is a plain ngspice deck under `benches/`, listed in `signoff/elast.toml`. The minutes below are wall-clock times of one run on this machine, measured in the sign-off run named under Results.
 
-BENCH_TABLE
+| Bench | What it runs | Runs | Longest run (min) |
+|---|---|---|---|
+| ring | ring at vring 1.50, 1.65, 1.80 and 1.95 V, at -40 and 125 C | 6 | 0.8 |
+| gating | 128 pulses of 4 ns against a 512 ns window, vring 1.95 V | 3 | 4.2 |
+| taps | regulator with the running ring, each tap 400 ns, 20 mismatch samples a corner | 60 | 0.8 |
+| loop | AC loop gain idle and running, start-up and tap steps | 3 | 0.9 |
+| cal16 | whole circuit, 16-cycle calibration, static read, power | 3 | 3.0 |
+| droop | whole circuit, 64-cycle calibration, static read, four droop reads | 1 | 8.6 |
+| logic, reset | Icarus benches of elast_logic | 1 each | under 0.1 |
+
+The whole `.ci/run` took 16.4 minutes on 8 cores (78 core-minutes). The whole-circuit decks run with `reltol=3e-3`, KLU and device bypass, which halved the droop run. Calibration and reads share that simulation error, so the table cancels most of it.
 
 ## Open items
 
