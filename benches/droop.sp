@@ -123,7 +123,8 @@ foreach at $slots
   let index = index + 1
 end
 
-* rail reference: mean over the 32nd aperture of each read, since the triangle repeats every 20 ns
+* rail references: the static rail's mean over its read, and each droop read's mean
+* over its 32nd aperture, since the triangle repeats every 20 ns
 meas tran static_ref_v avg v(vmon) from=8.0u to=9.28u
 meas tran droop0_ref_v avg v(vmon) from=10.24005u to=10.24405u
 meas tran droop5_ref_v avg v(vmon) from=11.84505u to=11.84905u

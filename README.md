@@ -101,7 +101,7 @@ Each bench is a plain ngspice deck under `benches/`, listed in `signoff/elast.to
 | droop | whole circuit, 64-cycle calibration, static read, four droop reads | 1 | 8.6 |
 | logic, reset | Icarus benches of elast_logic | 1 each | under 0.1 |
 
-The whole `.ci/run` took 16.4 minutes on 8 cores (78 core-minutes). The whole-circuit decks run with `reltol=3e-3`, KLU and device bypass, which halved the droop run. Calibration and reads share that simulation error, so the table cancels most of it.
+The whole `.ci/run` took 16.4 minutes on 8 cores (78 core-minutes). The whole-circuit decks run with `reltol=3e-3`, KLU and device bypass, which cut a 1.2 us slice of the droop deck from 74 s to 39 s in a side-by-side run. Calibration and reads share that simulation error, so the table cancels most of it.
 
 ## Open items
 
