@@ -15,24 +15,30 @@ ibias_source vdda ibias 10u
 vmon_source vmon_in 0 1.70
 rmon vmon_in vmon 1
 
+* read timing: 64 apertures of 4 ns (50 % to 50 %) every 20 ns from read_start, the count
+* sampled at its end, the table read out, then a count clear and a reset in measurement mode
+.param release=200n read_start=3.8u train=1.275u table_start=5.085u clear_start=5.165u reset_start=5.3u
+.csparam release=release read_start=read_start train=train table_start=table_start
+.csparam clear_start=clear_start reset_start=reset_start
+
 * clock, reset and static pins
 vclk clk_source 0 pulse(0 {vccd} 0 100p 100p 9.9n 20n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 200n 0 200.1n {vccd})
+vrst rst_source 0 pwl(0 0 {release} 0 {release+100p} {vccd} {reset_start} {vccd} {reset_start+100p} 0)
 rrst rst_source rst_n 50
 vshort short_source 0 {vccd}
 rshort short_source short_window 50
-vclear clear_source 0 0
+vclear clear_source 0 pulse(0 {vccd} {clear_start} 100p 100p 40n 1)
 rclear clear_source count_clear 50
 
-* read: 64 apertures of 4 ns (50 % to 50 %) every 20 ns
-vgate gate_source 0 pulse(0 {vccd} 3.8u 100p 100p 3.9n 20n 64)
+* read
+vgate gate_source 0 pulse(0 {vccd} {read_start} 100p 100p 3.9n 20n 64)
 rgate gate_source aperture 50
 
-* table readout after the read
-vselect1 select1_source 0 pwl(0 0 5.115u 0 5.1151u {vccd})
+* table read-out after the read, one entry every 20 ns
+vselect1 select1_source 0 pwl(0 0 {table_start+30n} 0 {table_start+30.1n} {vccd})
 rselect1 select1_source table_select1 50
-vselect0 select0_source 0 pwl(0 0 5.095u 0 5.0951u {vccd} 5.115u {vccd} 5.1151u 0 5.135u 0 5.1351u {vccd})
+vselect0 select0_source 0 pulse(0 {vccd} {table_start+10n} 100p 100p 19.9n 40n 2)
 rselect0 select0_source table_select0 50
 
 xchip vdda vccd 0 vmon vref ibias clk rst_n short_window aperture count_clear
@@ -51,10 +57,11 @@ save v(vdda_in) v(vdda) v(vccd) v(vmon) v(vref) v(cal_done) v(rst_n) v(aperture)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 + v(table_count11) v(table_count10) v(table_count9) v(table_count8) v(table_count7) v(table_count6)
 + v(table_count5) v(table_count4) v(table_count3) v(table_count2) v(table_count1) v(table_count0)
-tran 100p 5.155u
+let stop = reset_start + 100n
+tran 100p $&stop
 
 let vccd_v = 12345
-meas tran vccd_v find v(vccd) at=5u
+meas tran vccd_v find v(vccd) at=$&read_start
 if vccd_v = 12345
   echo "Error: measure vccd_v failed"
 end
@@ -63,7 +70,8 @@ meas tran vdd_v find v(vdda_in) at=1u
 if vdd_v = 12345
   echo "Error: measure vdd_v failed"
 end
-meas tran vref_v avg v(vref) from=3.8u to=5u
+let read_end = read_start + train
+meas tran vref_v avg v(vref) from=$&read_start to=$&read_end
 let threshold = vccd_v / 2
 
 * calibration time from reset release
@@ -78,7 +86,7 @@ if done_s = 12345
   echo "Error: measure done_s failed"
 end
 let done_us = (done_s - release_s) * 1e6
-if done_s > 3.79e-6
+if done_s > read_start - 10n
   echo "Error: calibration not done before the read"
 end
 print done_us
@@ -125,39 +133,54 @@ foreach window 1 2 3 4
   echo "vcal_error_mv_window$window = $&vcal_error"
 end
 
-* count, read while the ring is halted
-let total = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  let level = -1
-  meas tran level find v(count$bit) at=5.075u
-  if level < 0
-    echo "Error: count$bit has no value"
-  end
-  if level > threshold
-    let total = total + 2^$bit
-  end
-end
-echo "static_count = $&total"
+meas tran static_ref_v avg v(vmon) from=$&read_start to=$&read_end
 
-* calibration table, one entry per table_select slot
-set slots = ( 5.085u 5.105u 5.125u 5.145u )
+* vring over every mode change: power-up in reset, path B on, path A on, count clear, reset
+let path_a_from = done_s - 200n
+let path_a_to = done_s + 100n
+let clear_to = reset_start
+let reset_to = stop
+set events = ( reset_release path_b_on path_a_on count_clear reset )
+set froms = ( 0 release path_a_from clear_start reset_start )
+set tos = ( release path_a_from path_a_to clear_to reset_to )
+let lowest = 1e9
+let highest = -1e9
+let measured = 1
 let index = 0
-foreach at $slots
-  let total = 0
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = -1
-    meas tran level find v(table_count$bit) at=$at
-    if level < 0
-      echo "Error: table_count$bit has no value at $at"
+foreach event $events
+  let index = index + 1
+  set from = $froms[$&index]
+  set to = $tos[$&index]
+  let event_from = {$from}
+  let event_to = {$to}
+  let event_min = 1e9
+  let event_max = -1e9
+  meas tran event_min min v(vring) from=$&event_from to=$&event_to
+  meas tran event_max max v(vring) from=$&event_from to=$&event_to
+  if (event_min > 1e8) | (event_max < -1e8)
+    echo "Error: vring not measured over $event"
+    let measured = 0
+  else
+    echo "vring over $event: $&event_min V to $&event_max V"
+    if event_min < lowest
+      let lowest = event_min
     end
-    if level > threshold
-      let total = total + 2^$bit
+    if event_max > highest
+      let highest = event_max
     end
   end
-  echo "table$&index = $&total"
-  let index = index + 1
+end
+let vring_min_v = lowest
+let vring_peak_v = highest
+if measured
+  print vring_min_v vring_peak_v
 end
 
-meas tran static_ref_v avg v(vmon) from=3.8u to=5.08u
+* count, read while the ring is halted, then the calibration table
+benches/read_bus.ctl count $&read_end static_count
+foreach slot 0 1 2 3
+  let sample_at = table_start + $slot * 20n
+  benches/read_bus.ctl table_count $&sample_at table$slot
+end
 .endc
 .end

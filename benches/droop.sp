@@ -13,9 +13,18 @@ vref_source vref_in 0 1.2
 rref vref_in vref 100
 ibias_source vdda ibias 10u
 
-* monitored rail: 1.70 V, then a triangle 1.80 to 1.65 V every 20 ns from 9.4 us
-vmon_static vmon_step 0 pwl(0 1.70 9.399u 1.70 9.4u 1.80)
-vmon_droop vmon_source vmon_step pwl(0 0 10n -0.15 20n 0) td=9.4u r=0
+* read timing: each read is 64 apertures of 4 ns (50 % to 50 %) every 20 ns from its start,
+* then the count is sampled and cleared. The droop reads start 0, 5, 10 and 15 ns into a
+* triangle period.
+.param droop_start=9.4u
+.param read_static=8.0u read_0ns=9.6u read_5ns=11.205u read_10ns=12.81u read_15ns=14.415u
+.param train=1.275u clear_width=40n table_start=15.71u
+.csparam droop_start=droop_start train=train table_start=table_start
+.csparam read_static=read_static read_0ns=read_0ns read_5ns=read_5ns read_10ns=read_10ns read_15ns=read_15ns
+
+* monitored rail: 1.70 V, then a triangle 1.80 to 1.65 V every 20 ns
+vmon_static vmon_step 0 pwl(0 1.70 {droop_start-1n} 1.70 {droop_start} 1.80)
+vmon_droop vmon_source vmon_step pwl(0 0 10n -0.15 20n 0) td={droop_start} r=0
 rmon vmon_source vmon 1
 
 * clock, reset and static pins
@@ -26,25 +35,25 @@ rrst rst_source rst_n 50
 vshort short_source 0 0
 rshort short_source short_window 50
 
-* count clears between reads, host timing
-vclear clear_source 0 pwl(0 0 9.28u 0 9.2801u {vccd} 9.32u {vccd} 9.3201u 0
-+ 10.88u 0 10.8801u {vccd} 10.92u {vccd} 10.9201u 0
-+ 12.485u 0 12.4851u {vccd} 12.525u {vccd} 12.5251u 0
-+ 14.09u 0 14.0901u {vccd} 14.13u {vccd} 14.1301u 0)
+* count clears 5 ns after each read is sampled, host timing
+vclear_static clear1 0 pulse(0 {vccd} {read_static+train+5n} 100p 100p {clear_width} 1)
+vclear_0ns clear2 clear1 pulse(0 {vccd} {read_0ns+train+5n} 100p 100p {clear_width} 1)
+vclear_5ns clear3 clear2 pulse(0 {vccd} {read_5ns+train+5n} 100p 100p {clear_width} 1)
+vclear_10ns clear_source clear3 pulse(0 {vccd} {read_10ns+train+5n} 100p 100p {clear_width} 1)
 rclear clear_source count_clear 50
 
-* apertures: 64 pulses of 4 ns (50 % to 50 %) every 20 ns for each read
-vgate_static gate1 0 pulse(0 {vccd} 8.0u 100p 100p 3.9n 20n 64)
-vgate_0ns gate2 gate1 pulse(0 {vccd} 9.6u 100p 100p 3.9n 20n 64)
-vgate_5ns gate3 gate2 pulse(0 {vccd} 11.205u 100p 100p 3.9n 20n 64)
-vgate_10ns gate4 gate3 pulse(0 {vccd} 12.81u 100p 100p 3.9n 20n 64)
-vgate_15ns gate_source gate4 pulse(0 {vccd} 14.415u 100p 100p 3.9n 20n 64)
+* apertures
+vgate_static gate1 0 pulse(0 {vccd} {read_static} 100p 100p 3.9n 20n 64)
+vgate_0ns gate2 gate1 pulse(0 {vccd} {read_0ns} 100p 100p 3.9n 20n 64)
+vgate_5ns gate3 gate2 pulse(0 {vccd} {read_5ns} 100p 100p 3.9n 20n 64)
+vgate_10ns gate4 gate3 pulse(0 {vccd} {read_10ns} 100p 100p 3.9n 20n 64)
+vgate_15ns gate_source gate4 pulse(0 {vccd} {read_15ns} 100p 100p 3.9n 20n 64)
 rgate gate_source aperture 50
 
-* table readout after the last read
-vselect1 select1_source 0 pwl(0 0 15.74u 0 15.7401u {vccd})
+* table read-out after the last read, one entry every 20 ns
+vselect1 select1_source 0 pwl(0 0 {table_start+30n} 0 {table_start+30.1n} {vccd})
 rselect1 select1_source table_select1 50
-vselect0 select0_source 0 pwl(0 0 15.72u 0 15.7201u {vccd} 15.74u {vccd} 15.7401u 0 15.76u 0 15.7601u {vccd})
+vselect0 select0_source 0 pulse(0 {vccd} {table_start+10n} 100p 100p 19.9n 40n 2)
 rselect0 select0_source table_select0 50
 
 xchip vdda vccd 0 vmon vref ibias clk rst_n short_window aperture count_clear
@@ -63,14 +72,16 @@ save v(vdda) v(vccd) v(vmon) v(vref) v(cal_done) v(aperture) v(vring) v(vcal)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 + v(table_count11) v(table_count10) v(table_count9) v(table_count8) v(table_count7) v(table_count6)
 + v(table_count5) v(table_count4) v(table_count3) v(table_count2) v(table_count1) v(table_count0)
-tran 100p 15.78u
+let stop = table_start + 70n
+tran 100p $&stop
 
 let vccd_v = 12345
-meas tran vccd_v find v(vccd) at=15.7u
+let at_end = table_start - 10n
+meas tran vccd_v find v(vccd) at=$&at_end
 if vccd_v = 12345
   echo "Error: measure vccd_v failed"
 end
-meas tran vref_v avg v(vref) from=8u to=15u
+meas tran vref_v avg v(vref) from=$&read_static to=$&at_end
 let threshold = vccd_v / 2
 
 * calibration must be done before the first read
@@ -79,56 +90,46 @@ meas tran done_s when v(cal_done)=$&threshold rise=1
 if done_s = 12345
   echo "Error: measure done_s failed"
 end
-if done_s > 7.95e-6
+if done_s > read_static - 50n
   echo "Error: calibration not done before the first read"
 end
 
-* counts, read while the ring is halted
-set reads = ( static_count droop0_count droop5_count droop10_count droop15_count )
-set times = ( 9.275u 10.875u 12.48u 14.085u 15.69u )
+* counts, sampled at the end of each train while the ring is halted
+set reads = ( static droop0 droop5 droop10 droop15 )
+set starts = ( read_static read_0ns read_5ns read_10ns read_15ns )
 let index = 0
 foreach name $reads
   let index = index + 1
-  set at = $times[$&index]
-  let total = 0
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = -1
-    meas tran level find v(count$bit) at=$at
-    if level < 0
-      echo "Error: count$bit has no value at $at"
-    end
-    if level > threshold
-      let total = total + 2^$bit
-    end
-  end
-  echo "$name = $&total"
+  set start = $starts[$&index]
+  let sample_at = {$start} + train
+  benches/read_bus.ctl count $&sample_at {$name}_count
 end
 
 * calibration table, one entry per table_select slot
-set slots = ( 15.71u 15.73u 15.75u 15.77u )
-let index = 0
-foreach at $slots
-  let total = 0
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let level = -1
-    meas tran level find v(table_count$bit) at=$at
-    if level < 0
-      echo "Error: table_count$bit has no value at $at"
-    end
-    if level > threshold
-      let total = total + 2^$bit
-    end
-  end
-  echo "table$&index = $&total"
-  let index = index + 1
+foreach slot 0 1 2 3
+  let sample_at = table_start + $slot * 20n
+  benches/read_bus.ctl table_count $&sample_at table$slot
 end
 
 * rail references: the static rail's mean over its read, and each droop read's mean
-* over its 32nd aperture, since the triangle repeats every 20 ns
-meas tran static_ref_v avg v(vmon) from=8.0u to=9.28u
-meas tran droop0_ref_v avg v(vmon) from=10.24005u to=10.24405u
-meas tran droop5_ref_v avg v(vmon) from=11.84505u to=11.84905u
-meas tran droop10_ref_v avg v(vmon) from=13.45005u to=13.45405u
-meas tran droop15_ref_v avg v(vmon) from=15.05505u to=15.05905u
+* over its 33rd aperture, since the triangle repeats every 20 ns
+let read_end = read_static + train
+meas tran static_ref_v avg v(vmon) from=$&read_static to=$&read_end
+set names = ( droop0 droop5 droop10 droop15 )
+set starts = ( read_0ns read_5ns read_10ns read_15ns )
+let index = 0
+foreach name $names
+  let index = index + 1
+  set start = $starts[$&index]
+  let aperture_open = {$start} + 640.05n
+  let aperture_close = aperture_open + 4n
+  let reference = -1
+  meas tran reference avg v(vmon) from=$&aperture_open to=$&aperture_close
+  if reference < 1
+    echo "Error: no rail reference for $name"
+  else
+    echo "{$name}_ref_v = $&reference"
+  end
+end
 .endc
 .end
