@@ -1,7 +1,8 @@
-ELAST gating: 128 apertures of 4 ns against one 512 ns window, vring from vmon at 1.95 V
+ELAST gating: 128 apertures of 4 ns against one 512 ns window, vring from vmon at the level given
 
 .param level=1.95
 .param edge=100p
+.param lead=0
 
 * One ring with its rail path, counter load and bench drivers
 .subckt gating_case aperture_source out vdda vccd ring_preset ring_run vring
@@ -33,17 +34,24 @@ rrun run_source ring_run 200
 
 * Apertures of 4 ns and 512 ns at their 50 % points
 * Both rings resume together at 2600 ns, which lets the bench read the fraction of a cycle.
-vwindow window_source 0 pwl(0 0 {30n-edge/2} 0 {30n+edge/2} {vccd} {542n-edge/2} {vccd} {542n+edge/2} 0
+vwindow window_source 0 pwl(0 0 {30n-edge/2} 0 {30n+edge/2} {vccd} {542n+lead-edge/2} {vccd} {542n+lead+edge/2} 0
 + {2600n-edge/2} 0 {2600n+edge/2} {vccd})
-vpulses pulsed_source resume_source pulse(0 {vccd} {30n-edge/2} {edge} {edge} {4n-edge} 20n 128)
+vpulses pulsed_source first_source pulse(0 {vccd} {30n-edge/2} {edge} {edge} {4n-edge} 20n 128)
 vresume resume_source 0 pwl(0 0 {2600n-edge/2} 0 {2600n+edge/2} {vccd})
+
+* lead lengthens the first aperture of both rings, which moves the phase at which every later
+* pulse stops the ring (make phase-sweep). The extension takes over as the first pulse falls.
+vlead first_source resume_source pwl(0 0 {34n-edge/2} 0 {34n+edge/2} {lead > 0 ? vccd : 0}
++ {34n+max(lead,2*edge)-edge/2} {lead > 0 ? vccd : 0} {34n+max(lead,2*edge)+edge/2} 0)
 xcontinuous window_source out_continuous vdda vccd ring_preset ring_run vring_continuous gating_case
 xpulsed pulsed_source out_pulsed vdda vccd ring_preset ring_run vring_pulsed gating_case
 
 .control
 set num_threads=1
 save v(vccd) v(out_continuous) v(out_pulsed) v(vring_continuous) v(vring_pulsed)
-tran 20p 2625n
+* Keep the step at 10 ps. A 20 ps step read the per-pulse error 15 ps lower at 1.50 V, tt,
+* than 10 ps and 5 ps steps, which agreed within 1.2 ps.
+tran 10p 2625n
 let logic_rail = -1
 meas tran logic_rail find v(vccd) at=1n
 let half = logic_rail / 2

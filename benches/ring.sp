@@ -41,6 +41,7 @@ x195 level195 out195 vring195 vdda vccd ring_preset ring_run cal_run ring_case
 .control
 set num_threads=1
 save v(vccd) v(out150) v(out165) v(out180) v(out195) v(vring150) v(vring165) v(vring180) v(vring195) i(vmon195) i(vmon180)
++ v(x150.xcore.enable) v(x165.xcore.enable) v(x180.xcore.enable) v(x195.xcore.enable)
 tran 20p 130n
 let logic_rail = -1
 meas tran logic_rail find v(vccd) at=1n
@@ -89,6 +90,282 @@ if ok
   echo "vring195_v = $&rail_195"
   echo "ring_current_195_ua = $&ua195"
   echo "ring_current_180_ua = $&ua180"
+end
+
+* First edges after enable for the start phase
+* The ring starts on cal_run at 20 ns, so the start is enable's first rise after 19 ns. The host's
+* phase step fits these edges and prints start_phase_LEVEL.
+
+let rail = -1
+let enable_rise = -1
+meas tran rail find v(vring150) at=19n
+let enable_half = rail / 2
+meas tran enable_rise when v(x150.xcore.enable)=$&enable_half rise=1 td=19n
+let previous = enable_rise
+if (rail < 1) | (enable_rise < 19n)
+  echo "error: enable did not rise at level 150"
+  let ok = 0
+end
+let edge_time = -1
+meas tran edge_time when v(out150)=$&half rise=1 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 1 missing at level 150"
+  let ok = 0
+else
+  echo "start_edge1_150 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out150)=$&half rise=2 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 2 missing at level 150"
+  let ok = 0
+else
+  echo "start_edge2_150 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out150)=$&half rise=3 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 3 missing at level 150"
+  let ok = 0
+else
+  echo "start_edge3_150 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out150)=$&half rise=4 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 4 missing at level 150"
+  let ok = 0
+else
+  echo "start_edge4_150 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out150)=$&half rise=5 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 5 missing at level 150"
+  let ok = 0
+else
+  echo "start_edge5_150 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out150)=$&half rise=6 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 6 missing at level 150"
+  let ok = 0
+else
+  echo "start_edge6_150 = $&edge_time"
+end
+let previous = edge_time
+if enable_rise > 19n
+  echo "start_enable_150 = $&enable_rise"
+end
+
+let rail = -1
+let enable_rise = -1
+meas tran rail find v(vring165) at=19n
+let enable_half = rail / 2
+meas tran enable_rise when v(x165.xcore.enable)=$&enable_half rise=1 td=19n
+let previous = enable_rise
+if (rail < 1) | (enable_rise < 19n)
+  echo "error: enable did not rise at level 165"
+  let ok = 0
+end
+let edge_time = -1
+meas tran edge_time when v(out165)=$&half rise=1 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 1 missing at level 165"
+  let ok = 0
+else
+  echo "start_edge1_165 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out165)=$&half rise=2 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 2 missing at level 165"
+  let ok = 0
+else
+  echo "start_edge2_165 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out165)=$&half rise=3 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 3 missing at level 165"
+  let ok = 0
+else
+  echo "start_edge3_165 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out165)=$&half rise=4 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 4 missing at level 165"
+  let ok = 0
+else
+  echo "start_edge4_165 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out165)=$&half rise=5 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 5 missing at level 165"
+  let ok = 0
+else
+  echo "start_edge5_165 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out165)=$&half rise=6 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 6 missing at level 165"
+  let ok = 0
+else
+  echo "start_edge6_165 = $&edge_time"
+end
+let previous = edge_time
+if enable_rise > 19n
+  echo "start_enable_165 = $&enable_rise"
+end
+
+let rail = -1
+let enable_rise = -1
+meas tran rail find v(vring180) at=19n
+let enable_half = rail / 2
+meas tran enable_rise when v(x180.xcore.enable)=$&enable_half rise=1 td=19n
+let previous = enable_rise
+if (rail < 1) | (enable_rise < 19n)
+  echo "error: enable did not rise at level 180"
+  let ok = 0
+end
+let edge_time = -1
+meas tran edge_time when v(out180)=$&half rise=1 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 1 missing at level 180"
+  let ok = 0
+else
+  echo "start_edge1_180 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out180)=$&half rise=2 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 2 missing at level 180"
+  let ok = 0
+else
+  echo "start_edge2_180 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out180)=$&half rise=3 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 3 missing at level 180"
+  let ok = 0
+else
+  echo "start_edge3_180 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out180)=$&half rise=4 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 4 missing at level 180"
+  let ok = 0
+else
+  echo "start_edge4_180 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out180)=$&half rise=5 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 5 missing at level 180"
+  let ok = 0
+else
+  echo "start_edge5_180 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out180)=$&half rise=6 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 6 missing at level 180"
+  let ok = 0
+else
+  echo "start_edge6_180 = $&edge_time"
+end
+let previous = edge_time
+if enable_rise > 19n
+  echo "start_enable_180 = $&enable_rise"
+end
+
+let rail = -1
+let enable_rise = -1
+meas tran rail find v(vring195) at=19n
+let enable_half = rail / 2
+meas tran enable_rise when v(x195.xcore.enable)=$&enable_half rise=1 td=19n
+let previous = enable_rise
+if (rail < 1) | (enable_rise < 19n)
+  echo "error: enable did not rise at level 195"
+  let ok = 0
+end
+let edge_time = -1
+meas tran edge_time when v(out195)=$&half rise=1 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 1 missing at level 195"
+  let ok = 0
+else
+  echo "start_edge1_195 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out195)=$&half rise=2 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 2 missing at level 195"
+  let ok = 0
+else
+  echo "start_edge2_195 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out195)=$&half rise=3 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 3 missing at level 195"
+  let ok = 0
+else
+  echo "start_edge3_195 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out195)=$&half rise=4 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 4 missing at level 195"
+  let ok = 0
+else
+  echo "start_edge4_195 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out195)=$&half rise=5 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 5 missing at level 195"
+  let ok = 0
+else
+  echo "start_edge5_195 = $&edge_time"
+end
+let previous = edge_time
+let edge_time = -1
+meas tran edge_time when v(out195)=$&half rise=6 td=19n
+if (edge_time <= previous) | (enable_rise < 19n)
+  echo "error: count buffer edge 6 missing at level 195"
+  let ok = 0
+else
+  echo "start_edge6_195 = $&edge_time"
+end
+let previous = edge_time
+if enable_rise > 19n
+  echo "start_enable_195 = $&enable_rise"
 end
 .endc
 

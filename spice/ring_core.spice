@@ -5,6 +5,9 @@
 * Enable gate on vring
 * enable = (meas_armed and aperture) or cal_run or ring_preset, built as two NAND levels so that
 * each aperture edge passes one series pair and one single device and rise and fall track.
+* Even with matched hold-gate lines, a pulsed ring gained about 75 ps a pulse over a continuous
+* one at vring 1.50 V (tt) and far less at 1.95 V. The narrow hvt pull-up xen_p1 delays the window
+* start by a similar amount, most at low vring, which keeps the per-pulse error flat over the rail.
 xap_n1 armed_n aperture armed_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ wide: little overdrive at vccd 1.62 V, -40 C
 xap_n2 armed_stack meas_armed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as xap_n1
 xap_p1 armed_n aperture vring vring sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the series pair
@@ -13,20 +16,22 @@ xmd_p1 mode_stack cal_run vring vring sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=
 xmd_p2 mode_n ring_preset mode_stack vring sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level
 xmd_n1 mode_n cal_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xmd_n2 mode_n ring_preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xen_n1 enable_mid armed_n enable_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 9 um driver gate
-xen_n2 enable_stack mode_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xen_n1
-xen_p1 enable_mid armed_n vring vring sky130_fd_pr__pfet_01v8_hvt w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ aperture trim: wider lengthens the ring-on time
+xen_n1 enable_mid armed_n enable_stack vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ window end, trimmed with xen_p1
+xen_n2 enable_stack mode_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ as xen_n1
+xen_p1 enable_mid armed_n vring vring sky130_fd_pr__pfet_01v8_hvt w=1.03 l=0.15 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ aperture trim, see below
 xen_p2 enable_mid mode_n vring vring sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static level
 
 * Hold gate drivers
 * enable passes one inverter and enable_b an always-on gate of about the same delay, so both
 * lines switch together. Their 50 ps edges keep the hold gates' threshold spread out of the aperture.
+* xdr_p2 and xdr_p3 are standard-threshold so that both lines keep one width from 1.50 to 1.95 V.
+* With hvt devices there, enable_b stayed low 50 ps longer than enable was high at 1.50 V.
 xdr_n1 enable_pre enable_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives both line drivers
 xdr_p1 enable_pre enable_mid vring vring sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2x the NMOS for hvt mobility
 xdr_n2 enable enable_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five hold gates and wire
-xdr_p2 enable enable_pre vring vring sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdr_n2
-xdr_n3 enable_b vring enable_pre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as the inverter it matches
-xdr_p3 enable_b vss enable_pre vring sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdr_n3
+xdr_p2 enable enable_pre vring vring sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ rise matches the fall of enable_b
+xdr_n3 enable_b vring enable_pre vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ a little slower than the inverter it matches
+xdr_p3 enable_b vss enable_pre vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x xdr_n3
 
 * Ring stages
 * Long channels make the delay follow the gate overdrive closely, which gives the count its
@@ -82,6 +87,12 @@ xmax1 vmax vmon vdda vmax sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 p
 xmax2 vmax vdda vmon vmax sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ as xmax1
 xga_p gate_a path_a_on vmax vmax sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 1 pF of path gates in a few ns
 xga_n gate_a path_a_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ as xga_p
+
+* vring clamp
+* Holds vring at vss while both paths are off. Path B's gate edge would otherwise couple through
+* the path PMOS into the floating vring and pull it below ground.
+xcl_a vring gate_a clamp_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on while path A is off
+xcl_b clamp_mid path_b_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on while path B is off
 
 * vring decoupling
 xdecap vring vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.1 pF at cap high, 0.27 ns with the 250 ohm path

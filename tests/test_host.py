@@ -16,14 +16,36 @@ def exponential_table(per_volt=0.9, at_1v50=400.0):
     return [at_1v50 * math.exp(per_volt * (volts - 1.5)) for volts in elast_host.TAP_VOLTS]
 
 
-def pulsed_count(volts, per_volt=0.9, at_1v50=400.0, pulses=64, pulse_ns=4.0, window_cycles=64):
+def pulsed_count(volts, per_volt=0.9, at_1v50=400.0, pulses=64, pulse_ns=4.0, window_cycles=64, phase=None):
+    if phase is None:
+        phase = elast_host.START_PHASE
     rate = at_1v50 * math.exp(per_volt * (volts - 1.5)) / (window_cycles * elast_host.CLOCK_NS)
-    return rate * pulses * pulse_ns - 0.5
+    return rate * pulses * pulse_ns - phase + 0.5
 
 
 def test_static_read_known_answer():
     volts = elast_host.read_voltage(pulsed_count(1.70), exponential_table(), 64, 64, 4.0)
     assert volts == pytest.approx(1.70, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("phase", [0.2, 0.85])
+def test_start_phase_other_than_assumed(phase):
+    count = pulsed_count(1.70, phase=phase)
+    volts = elast_host.read_voltage(count, exponential_table(), 64, 64, 4.0, start_phase=phase)
+    assert volts == pytest.approx(1.70, abs=0.5e-3)
+
+
+def test_wrong_start_phase_moves_the_read_by_its_counts():
+    count = pulsed_count(1.70, phase=0.8)
+    right = elast_host.read_voltage(count, exponential_table(), 64, 64, 4.0, start_phase=0.8)
+    wrong = elast_host.read_voltage(count, exponential_table(), 64, 64, 4.0, start_phase=0.2)
+    one_count_v = 1 / (0.9 * (count + 0.3))
+    assert right - wrong == pytest.approx(0.6 * one_count_v, rel=0.05)
+
+
+def test_start_phase_out_of_range_is_refused():
+    with pytest.raises(ValueError):
+        elast_host.read_voltage(90, exponential_table(), 64, 64, 4.0, start_phase=-0.1)
 
 
 def test_pulse_count_scaling_is_not_off_by_two():
@@ -62,10 +84,19 @@ def test_falling_table_is_refused():
 def test_post_step_on_a_run_log(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "read_run.log", tmp_path / "run.log")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert elast_host.main(["64", "static_error_mv:static:64:4"]) == 0
+    assert elast_host.main(["64", "static_error_mv:static:64:4", "start_phase=1.0"]) == 0
     printed = capsys.readouterr().out.strip()
     name, value = printed.split(" = ")
     assert name == "static_error_mv" and abs(float(value)) < 0.5
+
+
+def test_post_step_takes_the_default_phase(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "read_run.log", tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert elast_host.main(["64", "static_error_mv:static:64:4"]) == 0
+    error = float(capsys.readouterr().out.strip().split(" = ")[1])
+    one_count_mv = 1000 / (0.9 * 95.3)
+    assert error == pytest.approx((elast_host.START_PHASE - 1.0) * one_count_mv, abs=0.5)
 
 
 def test_post_step_fails_on_missing_entry(tmp_path, monkeypatch):

@@ -1,0 +1,110 @@
+ELAST gating mismatch: 32 apertures of 4 ns against one 128 ns window, vring from vmon at 1.50 V
+
+.param level=1.50
+.param edge=100p
+
+* One ring with its rail path, counter load and bench drivers
+.subckt gating_case aperture_source out vdda vccd ring_preset ring_run vring
+vmon vmon_source 0 {level}
+rsource vmon_source vmon 2
+rcal_string vcal 0 10k
+rpath_a vdda path_a_on 200
+rpath_b vdda path_b_gate 200
+rarmed vccd meas_armed 200
+rcal_run 0 cal_run 200
+raperture aperture_source aperture 100
+xcore vmon vcal vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate tap ring_core
+xbuffer tap out vring vccd 0 count_buffer
+xgate out vccd 0 0 vccd vccd gclk sky130_fd_sc_hd__dlclkp_1
+xtoggle gclk toggle_n vccd 0 0 vccd vccd toggle toggle_n sky130_fd_sc_hd__dfrbp_1
+.ends gating_case
+
+* Supplies
+vdda vdda_source 0 {vdd}
+rdda vdda_source vdda 5
+vccd vccd_source 0 {vccd}
+rccd vccd_source vccd 2
+
+* Ring reset as the sequencer does it: preset, release, run
+vpreset preset_source 0 pwl(0 {vccd} 15n {vccd} {15n+edge} 0)
+rpreset preset_source ring_preset 200
+vrun run_source 0 pwl(0 0 18n 0 {18n+edge} {vccd})
+rrun run_source ring_run 200
+
+* Apertures of 4 ns and 128 ns at their 50 % points
+* Both rings resume together at 700 ns, which lets the bench read the fraction of a cycle.
+vwindow window_source 0 pwl(0 0 {30n-edge/2} 0 {30n+edge/2} {vccd} {158n-edge/2} {vccd} {158n+edge/2} 0
++ {700n-edge/2} 0 {700n+edge/2} {vccd})
+vpulses pulsed_source resume_source pulse(0 {vccd} {30n-edge/2} {edge} {edge} {4n-edge} 20n 32)
+vresume resume_source 0 pwl(0 0 {700n-edge/2} 0 {700n+edge/2} {vccd})
+xcontinuous window_source out_continuous vdda vccd ring_preset ring_run vring_continuous gating_case
+xpulsed pulsed_source out_pulsed vdda vccd ring_preset ring_run vring_pulsed gating_case
+
+.control
+set num_threads=1
+save v(vccd) v(out_continuous) v(out_pulsed) v(vring_continuous) v(vring_pulsed)
+* Keep the step at 10 ps. A 20 ps step read the per-pulse error 15 ps lower at 1.50 V, tt,
+* than 10 ps and 5 ps steps, which agreed within 1.2 ps.
+tran 10p 725n
+let logic_rail = -1
+meas tran logic_rail find v(vccd) at=1n
+let half = logic_rail / 2
+let resume = 700n
+let ok = 1
+
+* Whole ring cycles before resuming, counted at the buffer output
+let samples = length(time)
+let last = samples - 1
+let prev = samples - 2
+let before = time[1,$&last] lt resume
+let cont_high = v(out_continuous) gt half
+let cont_up = (cont_high[1,$&last] - cont_high[0,$&prev]) gt 0.5
+let cycles_continuous = floor(mean(cont_up * before) * length(before) + 0.5)
+let puls_high = v(out_pulsed) gt half
+let puls_up = (puls_high[1,$&last] - puls_high[0,$&prev]) gt 0.5
+let cycles_pulsed = floor(mean(puls_up * before) * length(before) + 0.5)
+
+* First edges after resuming give the fraction of a cycle each ring had left
+let next_continuous = cycles_continuous + 1
+let after_continuous = cycles_continuous + 2
+let next_pulsed = cycles_pulsed + 1
+let after_pulsed = cycles_pulsed + 2
+let edge_continuous = -1
+let edge_continuous_2 = -1
+let edge_pulsed = -1
+let edge_pulsed_2 = -1
+meas tran edge_continuous when v(out_continuous)=$&half rise=$&next_continuous
+meas tran edge_continuous_2 when v(out_continuous)=$&half rise=$&after_continuous
+meas tran edge_pulsed when v(out_pulsed)=$&half rise=$&next_pulsed
+meas tran edge_pulsed_2 when v(out_pulsed)=$&half rise=$&after_pulsed
+if (cycles_continuous < 12) | (edge_continuous < resume) | (edge_pulsed < resume) | (edge_continuous_2 <= edge_continuous) | (edge_pulsed_2 <= edge_pulsed)
+  echo "error: ring did not run or resume"
+  let ok = 0
+end
+
+* Under mismatch the two rings run at periods a few percent apart, so each ring's running time
+* is taken in its own period, measured after resuming. A ring that counted N edges has run
+* N + start_phase - (next edge - resume) / period cycles. start_phase is the ring bench's figure
+* at tt, 1.50 V, and its spread moves the result by well under 1 ps.
+* The continuous window has one pair of aperture edges of its own, so the
+* difference holds the error of 31 pulses.
+if ok
+  let start_phase = 0.34
+  let period = edge_continuous_2 - edge_continuous
+  let period_pulsed = edge_pulsed_2 - edge_pulsed
+  let time_continuous = (cycles_continuous + start_phase - (edge_continuous - resume) / period) * period
+  let time_pulsed = (cycles_pulsed + start_phase - (edge_pulsed - resume) / period_pulsed) * period_pulsed
+  let difference = (time_pulsed - time_continuous) / period
+  let count_difference = abs(difference)
+  let pulse_error_ps = (time_pulsed - time_continuous) / 31 * 1e12
+  let period_ns = period * 1e9
+  echo "cycles_continuous = $&cycles_continuous"
+  echo "cycles_pulsed = $&cycles_pulsed"
+  echo "period_ns = $&period_ns"
+  echo "signed_difference = $&difference"
+  echo "count_difference = $&count_difference"
+  echo "pulse_error_ps = $&pulse_error_ps"
+end
+.endc
+
+.end
