@@ -1,9 +1,9 @@
-ELAST loop bench: regulator loop gain, start-up and tap-step settling, peak vring
+ELAST loop bench: regulator loop gain, start-up, restart from the 1.95 V tap and tap-step settling, peak vring
 .include ../spice/regulator.spice
 
 * acmode = 1 holds every control at its loop-gain level (enabled, 1.95 V tap, ring halted).
-* precharge sets vcal before enable, ring_load_a is the bench sink for the running case.
-.param acmode=0 precharge=0 ring_load_a=0
+* ring_load_a is the bench sink for the running case.
+.param acmode=0 ring_load_a=0
 
 * supplies and references
 vdda_source vdda_in 0 {vdd}
@@ -16,20 +16,25 @@ ibias_source vdda ibias 10u
 vmon_source vmon_in 0 1.8
 rmon vmon_in vmon 1
 
-* sequencer levels at vccd swing: enable and path B at 50 ns, 600 ns for start-up, then a tap step every 400 ns
-venable enable_source 0 pwl(0 {acmode*vccd} 50n {acmode*vccd} 50.1n {vccd})
+* sequencer levels at vccd swing
+* Start from vcal = 0 at 50 ns on the 1.50 V tap, tap steps at 650, 1050 and 1450 ns, then a
+* reset at 1850 ns during the 1.95 V tap and a release at once. reg_en rises again at clock
+* edge 2 after the release, at least 40 ns later, so the restart at 1890 ns gives the
+* regulator the least time the logic allows to return to its start state.
+.param on={(1-acmode)*vccd}
+venable enable_source 0 pwl(0 {acmode*vccd} 50n {acmode*vccd} 50.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd} 1890n {acmode*vccd} 1890.1n {vccd})
 renable enable_source enable_in 200
-vpath_b path_b_source 0 pwl(0 {acmode*vccd} 50n {acmode*vccd} 50.1n {vccd})
+vpath_b path_b_source 0 pwl(0 {acmode*vccd} 50n {acmode*vccd} 50.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd} 1890n {acmode*vccd} 1890.1n {vccd})
 rpath_b path_b_source path_b_in 200
-vsel0 sel0_source 0 pwl(0 {(1-acmode)*vccd} 650n {(1-acmode)*vccd} 650.1n 0)
+vsel0 sel0_source 0 pwl(0 {on} 650n {on} 650.1n 0 1890n 0 1890.1n {on})
 rsel0 sel0_source sel0_in 200
-vsel1 sel1_source 0 pwl(0 0 650n 0 650.1n {(1-acmode)*vccd} 1050n {(1-acmode)*vccd} 1050.1n 0)
+vsel1 sel1_source 0 pwl(0 0 650n 0 650.1n {on} 1050n {on} 1050.1n 0)
 rsel1 sel1_source sel1_in 200
-vsel2 sel2_source 0 pwl(0 0 1050n 0 1050.1n {(1-acmode)*vccd} 1450n {(1-acmode)*vccd} 1450.1n 0)
+vsel2 sel2_source 0 pwl(0 0 1050n 0 1050.1n {on} 1450n {on} 1450.1n 0)
 rsel2 sel2_source sel2_in 200
-vsel3 sel3_source 0 pwl(0 {acmode*vccd} 1450n {acmode*vccd} 1450.1n {vccd})
+vsel3 sel3_source 0 pwl(0 {acmode*vccd} 1450n {acmode*vccd} 1450.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd})
 rsel3 sel3_source sel3_in 200
-vcal_run cal_run_source 0 pwl(0 0 50n 0 50.1n {(1-acmode)*vccd})
+vcal_run cal_run_source 0 pwl(0 0 50n 0 50.1n {on} 1850n {on} 1850.1n 0 1890n 0 1890.1n {on})
 rcal_run cal_run_source cal_run 50
 vring_run ring_run_source 0 {vccd}
 rring_run ring_run_source ring_run 50
@@ -52,20 +57,17 @@ xregulator vcal vref ibias reg_on reg_off tap0 tap1 tap2 tap3 vdda 0 fb_string f
 vprobe fb_amp fb_string dc 0 ac 0
 iprobe 0 fb_amp dc 0 ac 0
 
-* ring on vcal through path B; vring_meter measures the ring's current
+* ring on vcal through path B with the count buffer and clock gate; vring_meter measures the ring's current
 vring_meter vcal vcal_ring 0
 xring vmon vcal_ring vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate ring_tap ring_core
-cbuffer_input ring_tap 0 5f
+xbuffer ring_tap ring_clock vring vccd 0 count_buffer
+xwindow ring_clock window_open 0 0 vccd vccd gated_clock sky130_fd_sc_hd__dlclkp_1
+rwindow_open vccd window_open 50
+cwire_ring_clock ring_clock 0 5f
+cwire_gated_clock gated_clock 0 5f
 
 * average running-ring current drawn by the bench in the running loop-gain case
 iring_load vcal 0 {ring_load_a}
-
-* vcal held by the bench until 49 ns
-vprecharge precharge_source 0 {precharge}
-rprecharge precharge_source precharge_node 100
-vhold hold_control 0 pwl(0 {1-acmode} 49n {1-acmode} 49.1n 0)
-shold vcal precharge_node hold_control 0 bench_switch
-.model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * 5 ns filter on vcal for the settling figure; the ring's own ripple would trip a 2 mV band
 rfilter vcal vcal_filtered 5k
@@ -74,82 +76,67 @@ cfilter vcal_filtered 0 1p
 .control
 set num_threads=1
 
-* start-up from vcal = 0 at the 1.50 V tap, then the three tap steps
-tran 1n 1850n 0 50p
+* start-up from vcal = 0, tap steps, restart from the 1.95 V tap
+tran 1n 2490n 0 50p
 let ring_current = 0
 meas tran ring_current avg i(vring_meter) from=1750n to=1850n
 let supply_current = 0
 meas tran supply_current avg i(vdda_source) from=1750n to=1850n
 let peak = 0
 meas tran peak max v(vring)
+let restart_vcal = 0
+meas tran restart_vcal find v(vcal) at=1850n
 set ring_current = "$&ring_current"
 set supply_current = "$&supply_current"
-set peak_zero = "$&peak"
+set peak_vring = "$&peak"
+set restart_vcal = "$&restart_vcal"
 
-* settling to 2 mV after each event on a 1 ns grid, final value from the last 100 ns
+* settling to 2 mV after each event on a 1 ns grid, final value from the last 100 ns of its span
 * A crossing inside that last 100 ns means the event has not settled, and no figure is printed.
 linearize v(vcal_filtered)
 let vf = v(vcal_filtered)
-let events = vector(5)
-let events[0] = 50
-let events[1] = 650
-let events[2] = 1050
-let events[3] = 1450
-let events[4] = 1850
-let n = 0
-let worst = 0
-while n < 4
-  let first = events[n]
-  let last = events[n+1]
-  let final = mean(vf[last-100,last])
-  let k = last
-  let crossing = first
-  while k > first
-    if abs(vf[k]-final) > 2m
-      let crossing = k
-      break
+let points = 0
+let points = length(vf)
+set settle_all = 1e9
+set settle_restart = 1e9
+if points < 2491
+  echo "Error: filtered vcal is missing or short, no settling figure"
+else
+  compose starts values 50 650 1050 1450 1890
+  compose ends values 650 1050 1450 1850 2490
+  let n = 0
+  let worst = 0
+  while n < 5
+    let first = starts[n]
+    let last = ends[n]
+    let final = mean(vf[last-100,last])
+    let k = last
+    let crossing = first
+    while k > first
+      if abs(vf[k]-final) > 2m
+        let crossing = k
+        break
+      end
+      let k = k - 1
     end
-    let k = k - 1
+    let dt = crossing - first
+    echo "settling after event at $&first ns: $&dt ns, final $&final V"
+    if crossing > last - 100
+      echo "still moving in the last 100 ns after $&first ns, no settling figure"
+      let worst = 1e9
+    end
+    if dt > worst
+      let worst = dt
+    end
+    if n = 4
+      set settle_restart = "$&dt"
+    end
+    let n = n + 1
   end
-  let dt = crossing - first
-  echo "settling after event at $&first ns: $&dt ns, final $&final V"
-  if crossing > last - 100
-    echo "still moving in the last 100 ns after $&first ns, no settling figure"
-    let worst = 1e9
-  end
-  if dt > worst
-    let worst = dt
-  end
-  let n = n + 1
+  set settle_all = "$&worst"
 end
-set settle_steps = "$&worst"
-
-* start-up from vcal = 1.95 V at the 1.50 V tap, for peak vring
-* The regulator only sources current, so vcal falls to the tap at the rate of its load.
-alterparam precharge=1.95
-reset
-tran 1n 450n 0 50p
-let peak = 0
-meas tran peak max v(vring)
-set peak_charged = "$&peak"
-linearize v(vcal_filtered)
-let vf = v(vcal_filtered)
-let final = mean(vf[350,450])
-let k = 450
-let crossing = 50
-while k > 50
-  if abs(vf[k]-final) > 2m
-    let crossing = k
-    break
-  end
-  let k = k - 1
-end
-let dt = crossing - 50
-echo "settling from 1.95 V: $&dt ns, final $&final V"
-set settle_charged = "$&dt"
 
 * loop gain at the 1.95 V tap, ring halted
-alterparam precharge=0
 alterparam acmode=1
 reset
 op
@@ -220,24 +207,21 @@ if $crossover_running > 0 and ring_current_ua > 1
 else
   echo "loop gain, ring running: no crossover found"
 end
-let settle_ns = $settle_steps
-let settle_charged_ns = $settle_charged
-let peak_vring_v = $peak_zero
-if $peak_charged > peak_vring_v
-  let peak_vring_v = $peak_charged
-end
+let peak_vring_v = $peak_vring
 if peak_vring_v > 1 and supply_current_ua > 1
   print peak_vring_v supply_current_ua
 else
-  echo "transient runs failed"
+  echo "transient run failed"
 end
-if settle_ns < 1e9
-  print settle_ns
-end
-if settle_charged_ns < 300
-  print settle_charged_ns
+
+* the reset must come on a settled 1.95 V tap, or the restart tests nothing
+let restart_vcal_v = $restart_vcal
+let settle_ns = $settle_all
+let settle_restart_ns = $settle_restart
+if settle_ns < 1e9 and restart_vcal_v > 1.8
+  print restart_vcal_v settle_restart_ns settle_ns
 else
-  echo "start-up from 1.95 V still moving in its last 100 ns"
+  echo "settling: an event did not settle or vcal was below 1.8 V at the reset, no figure"
 end
 .endc
 .end

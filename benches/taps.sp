@@ -46,7 +46,13 @@ xshift_tap3 sel3_in tap3 tap3_off vccd vdda 0 level_shifter
 * regulator and the ring on vcal through path B
 xregulator vcal vref ibias reg_on reg_off tap0 tap1 tap2 tap3 vdda 0 regulator
 xring vmon vcal vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate ring_tap ring_core
-cbuffer_input ring_tap 0 5f
+
+* count buffer and the clock gate it drives in the IP, gate held open
+xbuffer ring_tap ring_clock vring vccd 0 count_buffer
+xwindow ring_clock window_open 0 0 vccd vccd gated_clock sky130_fd_sc_hd__dlclkp_1
+rwindow_open vccd window_open 50
+cwire_ring_clock ring_clock 0 5f
+cwire_gated_clock gated_clock 0 5f
 
 .control
 set num_threads=1
