@@ -1,0 +1,34 @@
+# Crossings outside CI: each block's shortest bench at the corners in crossings/elast_crossings.toml,
+# and the gating bench at the middle rail levels at the sign-off corners
+
+CROSSINGS_CONFIG := crossings/elast_crossings.toml
+CROSSINGS_OUT := build/crossings
+CROSSING_CORNERS := ss_hot,ff_cold_low,ff_rc_high,ss_rc_low
+CROSSING_BENCHES := ring gating threshold loop power_sequence cal16
+CROSSINGS_JOBS ?= 8
+
+.PHONY: crossings phase-sweep
+
+# Each run's log is kept, so a bench that fails to run shows in the record too.
+crossings: build
+	mkdir -p $(CROSSINGS_OUT)
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSINGS_JOBS) \
+	  --out $(CROSSINGS_OUT)/corners > $(CROSSINGS_OUT)/corners.log 2>&1 || true
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) gating threshold --corner tt_vccd_low --at level=1.95 -j $(CROSSINGS_JOBS) \
+	  --out $(CROSSINGS_OUT)/vccd_low > $(CROSSINGS_OUT)/vccd_low.log 2>&1 || true
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) gating threshold --corner tt_vccd_high --at level=1.50 -j $(CROSSINGS_JOBS) \
+	  --out $(CROSSINGS_OUT)/vccd_high > $(CROSSINGS_OUT)/vccd_high.log 2>&1 || true
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) gating --corner tt,ss_cold,ff_hot --at level=1.65,1.80 -j $(CROSSINGS_JOBS) \
+	  --out $(CROSSINGS_OUT)/middle_levels > $(CROSSINGS_OUT)/middle_levels.log 2>&1 || true
+	$(PYTHON) crossings/report.py Crossings crossings $(CROSSINGS_OUT) corners vccd_low vccd_high middle_levels \
+	  > doc/crossings.md
+
+# Start phase of the pulsed run (design review R4): the first aperture of both rings is made
+# longer by an eighth of a period at a time, ff at -40 C and vring 1.95 V, where the period is 2.5 ns.
+PHASE_LEADS := 0.31n,0.62n,0.94n,1.25n,1.56n,1.88n,2.19n,2.5n
+
+phase-sweep: build
+	mkdir -p $(CROSSINGS_OUT)
+	$(SIGNOFF) sim signoff/elast.toml gating --corner ff_hot --at temp=-40 --at level=1.95 --at lead=$(PHASE_LEADS) \
+	  -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/phase_sweep > $(CROSSINGS_OUT)/phase_sweep.log 2>&1 || true
+	$(PYTHON) crossings/report.py "Start-phase sweep" phase-sweep $(CROSSINGS_OUT) phase_sweep > doc/phase_sweep.md
