@@ -8,8 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 include logic.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
-build: cosim
+build: cosim layout
 
 unit:
 	$(PYTHON) -m pytest -q tests

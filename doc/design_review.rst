@@ -48,36 +48,43 @@ First review
        3.9 counts against the 3-count row.
      - blocks pulsed_vs_continuous
      - Per-pulse error held to 20 ps at every corner, with the recovery term budgeted.
-     - gating bench at ff_hot prints count_difference. The start-phase sweep at ff -40 C is
-       pending.
+     - gating bench prints count_difference and pulse_error_ps at 1.50 and 1.95 V, every
+       corner. ``make phase-sweep`` runs the pulsed run's start phase over eight values at
+       ff and -40 C, outside CI, and writes them to the phase sweep record under doc/.
    * - R5
      - The ring halts at an arbitrary phase, so a cleared counter errs by up to a count and
        the worst droop read reaches 31 mV.
      - erodes the droop margin
      - The ring is reset to a known phase with every counter clear and the host adds half a
        count.
-     - droop bench prints the count and error at each delay (0, 5, 10 and 15 ns). The model's
-       start-phase sweep is pending with the model.
+     - droop bench prints the count and error at each delay (0, 5, 10 and 15 ns). The ring
+       bench prints the measured start phase (C7). The model's start-phase sweep comes with
+       the model and is pending.
    * - R6
      - With apertures 25 us apart at ff_hot, leakage into the held nodes creeps about one
        count a gap.
      - breaks function in use
-     - Hold nodes sized for leakage, creep budget 1/64 count a gap up to 10 us.
-     - pending: gating bench long-gap case at ff_hot.
+     - Hold nodes sized for leakage, creep budget 1/64 count a gap up to 10 us, and a limit
+       of 300 us from count_clear to reading count (S1).
+     - creep bench at ff_hot: rows hold_creep_gap (10 us gaps) and hold_creep_read (one
+       300 us hold).
    * - R7
      - With vdda at 0 both rail switches conduct and the pass device back-powers vdda from
        the core rail.
      - reliability
      - Path A's gate driver runs from max(vdda, vmon). Every level shifter defaults to off
        while vccd is absent.
-     - pending: power_sequence bench at ss_cold and ff_hot.
+     - power_sequence bench at ss_cold and ff_hot: currents into vmon and vdda, vring, and
+       the level shifters left on without vccd. The planted fault fault_circuit (a level
+       shifter's default pull-up on the wrong node) is caught by it.
    * - R8
      - short_window changing between taps mixes 16- and 64-cycle entries. Aperture held
        high through cal_done starts the ring on a counter that still holds the last tap.
      - corrupt table, wrong first read
      - short_window is sampled at reset release. The counter is cleared and the ring phase
        reset at cal_done. count_clear acts only while halted.
-     - pending: logic bench mode-change cases.
+     - logic bench: short_window toggled at each tap and mid-window, aperture held high
+       through cal_done, and count_clear released mid-pulse.
    * - R9
      - Taps over 20 samples at three corners, droop with a 7.2 us calibration and cal16 at
        every corner add up to over 1,000 core-minutes.
@@ -119,10 +126,11 @@ Every one of them held for the plan.
        counts while a halted count waits to be read. At the 1/64 count a 10 us gap of the
        budget, a 64-pulse read with 10 us gaps gains a count, about 16 mV at ff_hot.
      - erodes the static budget
-     - Still open. One limit is needed on the time from count_clear to reading count, with
-       the creep budgeted over that time and added to the model's static error. A hand run
-       of held-node drift at ff_hot gave about 0.009 count a 10 us gap.
-     - pending (read_time_limit, hold_creep)
+     - The time from count_clear to reading count is limited to 300 us, which the static
+       budget sets (README, section Static read budget). For a 64-aperture read this allows apertures up
+       to 4.6 us apart. The creep over that time is to be added to the model's static error.
+     - creep bench at ff_hot (hold_creep_gap, hold_creep_read). The model's share is pending
+       with the model.
    * - S2
      - A read can end with the tapped node on the count buffer's threshold. The buffer
        then toggles on every later droop of vmon or vccd during the gap and clocks the
@@ -130,8 +138,9 @@ Every one of them held for the plan.
      - wrong reads, rarely
      - The count buffer takes a held stage input and has a Schmitt input on vring. Its
        hysteresis is 0.62 V at tt and 1.50 V, against about 70 mV of hold disturbance.
-     - pending: a bench that steps the held phase through the threshold while vmon and
-       vccd move (count_buffer_threshold)
+     - threshold bench, every corner: 300 ps apertures step the held phase through the
+       threshold while vmon droops 150 mV every 20 ns and vccd swings 90 mV. Row
+       held_false_counts counts every second toggle after the first within a hold.
    * - S3
      - The static budget holds 2 mV for gating, but 20 ps a 4 ns pulse and the vring
        recovery allow about 13 mV at ff_hot, so a pulsed read can miss 25 mV while a model
@@ -141,7 +150,8 @@ Every one of them held for the plan.
        recovery held to about 13 ps a pulse at ff_hot. The measured per-pulse error is
        +10 ps at 1.95 V but +55 ps at 1.50 V (tt), so the gating bench must cover the low
        levels too.
-     - pending (model_pulse_train, gating_levels)
+     - gating bench at 1.50 and 1.95 V, every corner. The model's pulse train is pending
+       (model_pulse_train).
    * - S4
      - The aperture was armed at its first low after cal_done. A pulse train already
        running when calibration ends can keep the sequencer from arming, and a train that
@@ -155,5 +165,128 @@ Every one of them held for the plan.
      - With vccd and clk up and vdda still absent, the sequencer calibrates an unpowered
        ring, stores zero counts and raises cal_done.
      - invalid table reported valid
-     - The port table requires rst_n to stay low until vdda, vref and ibias are valid.
-     - pending: a bench case with vdda arriving after reset release (late_vdda)
+     - A vdda-present detector in elast holds the logic in reset until vdda passes about two
+       thresholds (1.6 to 2.2 V over the corners). The port rule stays, because vref and
+       ibias are not watched.
+     - late_vdda bench, every corner: cal_done_without_vdda and the static read after the
+       late calibration.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and testbenches and its sign-off was run again on a clean
+clone. These cases came out of that reading and of probes of the ring core at vring 1.50 and
+1.95 V, tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The per-pulse aperture error grows at the low end of the rail: +54.8 ps at vring
+       1.50 V (tt) against +10.3 ps at 1.95 V, and about +80 ps at ss_cold. enable was high
+       for 3973 ps while enable_b was low for 4022 ps.
+     - erodes the static and droop budgets
+     - Standard-threshold line drivers, which keep enable and enable_b within 9 ps of each
+       other at tt. Most of the error turned out to be gained in the holds, so the window
+       start is delayed by a narrow hvt pull-up in the enable gate. Still open at ss_cold and
+       1.95 V (-22.4 ps against 12 ps), and the mismatch copy spreads to +-56 ps.
+     - gating bench, rows gating_pulse_error_1v50 and gating_pulse_error_1v95, every corner,
+       and the gating_mismatch copy (3 samples, 1.50 V, tt). Both open rows stand in the
+       pending list.
+   * - C2
+     - When path B turns on with vring discharged, its gate edge couples through the path
+       PMOS into the floating vring, which dips to about -0.25 V.
+     - reliability
+     - A clamp of two thick-oxide NMOS in series holds vring at vss while both paths are off.
+       The edge before the clamp lets go still couples, so the dip is -0.16 V at ff_hot and
+       the turn-off of path B lifts vring to 2.04 V at ss_cold. Still open.
+     - cal16 bench, rows vring_min_modes and vring_peak_modes over power-up, path B on, path A
+       on, a count clear and a reset, every corner (pending).
+   * - C3
+     - A reset during the 1.95 V tap, released at once, leaves vcal near 1.95 V, and the
+       1.50 V tap is not reached within the sequencer's 500 ns at tt or ss_cold.
+     - breaks recalibration after a short reset
+     - The vcal clear is widened to empty the decoupling within the shortest reset, and the
+       first soft-start section gets its own clear.
+     - loop bench: settle_ns is the worst of the start from zero, the three tap steps and the
+       restart, every corner (row regulator_settling).
+   * - C4
+     - The taps bench loaded the ring tap with a 5 fF capacitor.
+     - bench realism
+     - The tap drives the count buffer and its clock gate, as in the IP.
+     - taps rows, every corner.
+   * - C5
+     - cal16 and droop each carried the count and table read-out loops, and droop typed its
+       read times twice.
+     - maintenance
+     - One read-out script (benches/read_bus.ctl) serves both benches, and each read time is
+       one .param passed to the control section with .csparam.
+     - droop and cal16 rows.
+   * - C6
+     - This table listed R8 as pending while the logic bench ran its cases.
+     - documents untrue
+     - The table now names the run behind every finding, and C1 to C7 and W1 to W5 are added.
+     - this document
+   * - C7
+     - The first counted edge after the ring preset comes about 0.3 of a period in, while the
+       host reader assumed a whole period, so every read came out about 0.7 count high.
+     - every read biased high
+     - The ring bench measures the start phase (0.32 to 0.37 over the corners, levels and
+       both temperature ends), and the host corrects each read by the start phase less one
+       half, with 0.34 as its default.
+     - ring bench prints start_phase at each level and corner. The host's tests include a
+       start phase other than the default.
+
+Review of the plan for the drawn core, the model and the flow
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - At ff_hot and 1.95 V one count of a 64-pulse read is about 10.5 mV, and tap, half
+       count, curvature, a 20 ps aperture error, jitter and hold creep at 1/64 count a gap add
+       up to about 31 mV against 25 mV.
+     - static read error found only in the model
+     - The static budget (README, section Static read budget) sets the per-pulse limit at
+       12 ps at 1.95 V and 20 ps at 1.50 V, and the read time at 300 us.
+     - gating rows at both levels, creep rows at ff_hot, and the model's static error once
+       the model is built.
+   * - W2
+     - Gating at more levels, a mismatch run, the extracted core, new benches, the model and
+       faults would take CI to about 250 to 280 core-minutes.
+     - blocks CI
+     - Per-pulse rows at 1.50 and 1.95 V in CI and the middle levels in ``make crossings``,
+       a short mismatch copy, faults aimed at short benches, and minutes = 15 on every bench.
+     - the README records each bench's runs and minutes.
+   * - W3
+     - A circuit fault planted in the ring core no longer reaches any simulated netlist once
+       the extracted core is simulated.
+     - faults check
+     - The circuit fault is planted in the level shifter, which stays schematic. A ring-core
+       slip belongs to the layout script.
+     - fault_circuit on the power_sequence bench. The layout fault (path B drawn with 18
+       fingers) joins the sign-off with the drawn cells and is pending.
+   * - W4
+     - The clock gate and counter bit 0 sit in no flow netlist, so the slack rows would pass
+       without timing the stage that toggles at up to 500 MHz.
+     - slack rows pass falsely
+     - The flow's top wraps elast_logic with those two kit cells.
+     - pending with the flow.
+   * - W5
+     - New measurement code (start phase, flow reports) had no tests.
+     - wrong figures
+     - Known-answer tests for the start phase, and for the threshold bench's false counts.
+     - unit tests in CI. The flow reader's tests are pending with the flow.
