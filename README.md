@@ -18,80 +18,33 @@ At power-up the sequencer switches the ring onto a regulated calibration rail (v
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run` of `signoff/elast.toml` on a clean clone of commit 7ac07e6 on 2026-12-22, the run made by `.ci/run`. Where a row runs at several corners the worst is given, with its corner. The verdict of that run was SIGNOFF OPEN: every row below is met, and what failed stands in `signoff/pending`.
+Every figure below is from the schematic, from the `signoff run` of `signoff/elast.toml` that `.ci/run` made on a clean clone of commit ba1d6e2 on 2026-12-22, with an empty HOME and a copy of the shared documents beside it. The verdict was SIGNOFF OPEN for both configurations: 30 of 42 spec items passed in `signoff/elast.toml`, both planted faults were caught, and every failure stands in `signoff/pending`. Where a row runs at several corners the worst is given, with its corner.
 
-| Row | Limit | Figure | Worst at | Bench |
-|---|---|---|---|---|
-| static_read_64 (64-cycle calibration, static 1.70 V read) | within 25 mV | +9.1 mV | tt | droop |
-| droop_0ns / 5ns / 10ns / 15ns | within 30 mV | +5.5 / +14.8 / +17.6 / +8.3 mV | tt | droop |
-| static_read_16 | within 45 mV | +24.2 mV (tt +8.8, ss_cold +4.3) | ff_hot | cal16 |
-| calibration_time_16 | at most 3.5 us | 3.46 us | every corner | cal16 |
-| calibration_power | at most 1.4 mW | 0.48 mW | tt | cal16 |
-| pulsed_vs_continuous | at most 3 counts | 0.42 counts (pulse error +10.3 ps) | tt, vring 1.95 V | gating |
-| ring_frequency | at most 500 MHz | 400.6 MHz | ff_hot, -40 C | ring |
-| tap_1v50 / 1v65 / 1v80 / 1v95 (mean +- 3 sigma, 20 samples) | within 12 mV | 9.2 / 5.1 / 5.3 / 5.6 mV | ss_cold | taps |
-| phase_margin_idle | at least 50 deg | 57.6 deg | ff_hot | loop |
-| phase_margin_running | at least 50 deg | 56.3 deg | tt | loop |
-| regulator_settling | at most 500 ns | 424 ns | ss_cold | loop |
-| logic_bench | 0 failed checks | 0 | RTL | logic |
-| logic_reset | 0 unknown outputs | 0 | RTL | reset |
-| static_read_error, model_agreement | model | not measured, the model is not built | | |
-| flow rows (route, antenna, slacks) | flow | not measured, the flow is not built | | |
-
-The same run printed these figures outside the rows. The ring runs from 108 MHz (ss_cold, -40 C, 1.50 V) to 401 MHz (ff_hot, -40 C, 1.95 V), and its sensitivity d(ln f)/dV between 1.65 and 1.80 V is 1.22 to 2.01 per V over the corners and both temperatures. In the droop run the 64-cycle table is 199, 270, 339 and 406 counts, and the 64-pulse reads count 59 (static), 65, 59, 58 and 64 (delays 0 to 15 ns). In the cal16 runs the mean of vcal over each window lies within 0.54 mV of its tap at every corner. Peak vring at start-up is 1.962 V (ff_hot).
-
-Note that every read error is positive. The per-pulse aperture error is +10 ps at 1.95 V but grows to about +55 ps at 1.50 V (hand runs of the gating bench at tt), which is the first thing to trim.
-
-## Getting started
-
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic and Netgen, the sky130A PDK under `PDK_ROOT`, GNU make, g++ and Python 3 with pytest. `.ci/run` installs the Debian and PyPI packages and stops if one of the others is missing.
-
-Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which the tests print at the end.
-
-```
-make main    # reset, 64-cycle calibration, static 1.70 V read and the droop reads at tt
-make test    # unit tests, then signoff run on every configuration in signoff/, then the pending list
-```
-
-`make main` prints the table (`table0` to `table3`), the read counts and the read errors in mV. `make test` is what CI runs. Two longer sweeps run outside CI and write their records under `doc/`, failures included:
-
-```
-make crossings     # each block's shortest bench where the specification's ranges cross (about 40 min on 8 cores)
-make phase-sweep   # gating at ff, -40 C, 1.95 V with the pulsed run's start phase at eight values
-```
-
-## Blocks
-
-| Block | File | Contents |
-|---|---|---|
-| ring_core | spice/ring_core.spice | NAND and four inverters with a hold gate before every stage, enable gate, ring reset, rail paths A and B, path A driver on max(vdda, vmon), vring clamp while both paths are off, vring decoupling |
-| count_buffer | spice/count_buffer.spice | Schmitt input on vring, output at vccd swing |
-| level_shifter | spice/level_shifter.spice | vccd to vdda, off by default while vccd is absent |
-| ota | spice/ota.spice | two-stage Miller OTA, g5v0d10v5 PMOS pair |
-| tap_string | spice/tap_string.spice | res_high_po_2p85 string and four tap switches |
-| regulator | spice/regulator.spice | soft start, OTA, pass device with replica park, string, vcal decoupling |
-| elast | spice/elast.spice | the analog IP with the clock gate and counter bit 0 (kit cells), and the vdda-present detector that holds the logic in reset |
-| elast_logic | rtl/ | sequencer, counter bits 11 to 1, table (see rtl/README.md) |
-
-## Ports
-
-| Port | Direction | Level | Function |
+| Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| vdda | supply | 3.0 to 3.6 V | regulator, level shifters, switch gates |
-| vccd | supply | 1.62 to 1.98 V | logic, count buffer output |
-| vss | ground | 0 | |
-| vmon | input | 1.50 to 1.95 V | monitored core rail |
-| vref | input | 1.2 V | reference |
-| ibias | input | 10 uA | bias current into the pin |
-| clk | input | vccd | 50 MHz |
-| rst_n | input | vccd | asynchronous assert, synchronous release. Must stay low until vdda, vref and ibias are valid. The logic is also held in reset until vdda passes about 2 V. |
-| short_window | input | vccd | 16-cycle calibration window, sampled at reset release |
-| aperture | input | vccd | ring enable in measurement mode. Must stay low from reset until cal_done and during a count clear. |
-| count_clear | input | vccd | clears the counter and resets the ring phase, only while the ring is halted |
-| table_select[1:0] | input | vccd | table entry shown on table_count |
-| count[11:0] | output | vccd | counter, valid while the ring is halted. Read it within 300 us of count_clear, so a 64-aperture read takes apertures at most 4.6 us apart. |
-| table_count[11:0] | output | vccd | stored calibration count |
-| cal_done | output | vccd | table valid, measurement mode |
+| static_read_64 | within 25 mV | +2.1 mV | tt |
+| droop_0ns / 5ns / 10ns / 15ns | within 30 mV | -0.8 / -2.2 / -1.1 / +0.3 mV | tt |
+| static_read_16 | within 45 mV | +14.5 mV (tt +7.7, ss_cold +3.6) | ff_hot |
+| calibration_time_16 | at most 3.5 us | 3.48 us | every corner |
+| calibration_power | at most 1.4 mW | 0.49 mW | tt |
+| pulsed_vs_continuous | at most 3 counts | 0.80 counts | ss_cold |
+| ring_frequency | at most 500 MHz | 400.5 MHz | ff_hot, -40 C |
+| tap_1v50 / 1v65 / 1v80 / 1v95 (mean +- 3 sigma, 20 samples) | within 12 mV | 8.6 / 6.0 / 6.6 / 7.4 mV | ss_cold |
+| phase_margin_idle / running | at least 50 deg | 59.0 / 56.8 deg | tt |
+| regulator_settling (start from 0, tap steps, restart from 1.95 V) | at most 500 ns | 444 ns | ss_cold |
+| power sequencing: current into vmon / vdda | at most 10 uA | 0.023 / 0.0014 uA | ff_hot |
+| late_vdda: calibration before vdda is valid | 0 | 0 | every corner |
+| held_false_counts | 0 | 0 | every corner |
+| hold_creep_gap (10 us gaps) / hold_creep_read (300 us) | 0.0156 / 0.3 counts | 0.0063 / 0.109 counts | ff_hot |
+| gating_pulse_error_1v50 | within 20 ps | +17.2 ps | tt |
+| gating_pulse_error_1v95 | within 12 ps | -22.4 ps, missed | ss_cold |
+| gating_pulse_error_mismatch (3 samples, 1.50 V) | within 20 ps | -55.9 and +52.0 ps, missed | tt |
+| vring_min_modes / vring_peak_modes | -0.1 V / 1.98 V | -0.161 V / 2.044 V, missed | ff_hot / ss_cold |
+| logic_bench, logic_reset | 0 | 0 | RTL |
+| static_read_error, model_agreement | model | not measured, the model is not built | |
+| flow rows (route, antenna, slacks) | flow | not measured, the flow is not built | |
+
+The ring bench in the same run gives a start phase of 0.32 to 0.37 of a period over every corner, level and temperature end, which the host's default of 0.34 follows. The records of `make crossings` and `make phase-sweep` are under `doc/`, from runs on the schematic before this sign-off. The phase sweep at ff, -40 C and 1.95 V gave 0.22 to 0.36 counts over eight start phases.
 
 ## Static read budget
 
@@ -113,19 +66,24 @@ The per-pulse limits (12 ps at 1.95 V, 20 ps at 1.50 V) and the read time (300 u
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/`, listed in `signoff/elast.toml`. The minutes below are wall-clock times of one run on this machine, measured in the sign-off run named under Results.
+Each bench is a plain ngspice deck under `benches/`, listed in `signoff/elast.toml`, and every bench has a limit of 15 minutes a run. The minutes are wall-clock times of single runs during design on this machine, with other runs beside them, not from the sign-off run.
 
 | Bench | What it runs | Runs | Longest run (min) |
 |---|---|---|---|
-| ring | ring at vring 1.50, 1.65, 1.80 and 1.95 V, at -40 and 125 C | 6 | 0.8 |
-| gating | 128 pulses of 4 ns against a 512 ns window, vring 1.95 V | 3 | 4.2 |
-| taps | regulator with the running ring, each tap 400 ns, 20 mismatch samples a corner | 60 | 0.8 |
-| loop | AC loop gain idle and running, start-up and tap steps | 3 | 0.9 |
-| cal16 | whole circuit, 16-cycle calibration, static read, power | 3 | 3.0 |
-| droop | whole circuit, 64-cycle calibration, static read, four droop reads | 1 | 8.6 |
+| ring | ring at vring 1.50, 1.65, 1.80 and 1.95 V, at -40 and 125 C, start phase | 6 | 0.8 |
+| gating | 128 pulses of 4 ns against a 512 ns window, vring 1.50 and 1.95 V, 10 ps step | 6, and 3 in ring_core | 7.5 |
+| gating_mismatch | 32 pulses against a 128 ns window, 1.50 V, tt | 3 samples | 2 |
+| taps | regulator with the running ring and its count buffer, each tap 400 ns | 60 | 1 |
+| loop | AC loop gain idle and running, start-up, tap steps and a restart from 1.95 V | 3 | 1.3 |
+| cal16 | whole circuit, 16-cycle calibration, static read, power, vring over every mode change | 3 | 3.5 |
+| droop | whole circuit, 64-cycle calibration, static read, four droop reads | 1 | 10 |
+| power_sequence | elast with each supply held at 0 | 2 | 0.4 |
+| late_vdda | whole circuit with vdda arriving after reset release | 3 | 3 |
+| creep | 16 apertures at 20 ns, 1 us and 10 us spacing, and a 300 us hold, ff_hot | 1 | 1.7 |
+| threshold | held phase stepped through the count buffer's threshold while vmon and vccd move | 3 | 1.3 |
 | logic, reset | Icarus benches of elast_logic | 1 each | under 0.1 |
 
-The whole `.ci/run` took 16.4 minutes on 8 cores (78 core-minutes). The whole-circuit decks run with `reltol=3e-3`, KLU and device bypass, which cut a 1.2 us slice of the droop deck from 74 s to 39 s in a side-by-side run. Calibration and reads share that simulation error, so the table cancels most of it.
+The whole `.ci/run` took 33.3 minutes on 8 cores (196 core-minutes), over the 30 minutes aimed at. The gating runs at a 10 ps step are the largest share. The whole-circuit decks run with `reltol=3e-3`, KLU and device bypass. Calibration and reads share that simulation error, so the table cancels most of it.
 
 ## Layout
 
