@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "host"))
-from elast_host import figures  # noqa: E402
+from elast_host import read_log  # noqa: E402
 
 TIMING = ("train_start", "aperture_width", "hold_guard", "aperture_period", "aperture_steps")
 
@@ -56,7 +56,7 @@ def hold_counts(rows, start, width, guard, period, steps):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    values = figures((folder / "run.log").read_text())
+    values = read_log(folder)
     missing = [name for name in TIMING if name not in values]
     if missing:
         print(f"missing from run.log: {', '.join(missing)}", file=sys.stderr)

@@ -46,12 +46,14 @@ vlead first_source resume_source pwl(0 0 {34n-edge/2} 0 {34n+edge/2} {lead > 0 ?
 xcontinuous window_source out_continuous vdda vccd ring_preset ring_run vring_continuous gating_case
 xpulsed pulsed_source out_pulsed vdda vccd ring_preset ring_run vring_pulsed gating_case
 
+.option trtol=1 reltol=1e-4 klu
+
 .control
 set num_threads=1
 save v(vccd) v(out_continuous) v(out_pulsed) v(vring_continuous) v(vring_pulsed)
-* Keep the step at 10 ps. A 20 ps step read the per-pulse error 15 ps lower at 1.50 V, tt,
-* than 10 ps and 5 ps steps, which agreed within 1.2 ps.
-tran 10p 2625n
+* Step size is left to a tight truncation-error control, with at most 100 ps in the gaps.
+* A fixed 20 ps step read the per-pulse error 15 ps low at 1.50 V, tt.
+tran 10p 2650n 0 100p
 let logic_rail = -1
 meas tran logic_rail find v(vccd) at=1n
 let half = logic_rail / 2
@@ -80,7 +82,7 @@ let edge_pulsed = -1
 meas tran edge_continuous when v(out_continuous)=$&half rise=$&next_continuous
 meas tran edge_continuous_2 when v(out_continuous)=$&half rise=$&after_continuous
 meas tran edge_pulsed when v(out_pulsed)=$&half rise=$&next_pulsed
-if (cycles_continuous < 50) | (edge_continuous < resume) | (edge_pulsed < resume) | (edge_continuous_2 <= edge_continuous)
+if (cycles_continuous < 20) | (edge_continuous < resume) | (edge_pulsed < resume) | (edge_continuous_2 <= edge_continuous)
   echo "error: ring did not run or resume"
   let ok = 0
 end

@@ -20,11 +20,12 @@ rmon vmon_in vmon 1
 * Start from vcal = 0 at 50 ns on the 1.50 V tap, tap steps at 650, 1050 and 1450 ns, then a
 * reset at 1850 ns during the 1.95 V tap and a release at once. reg_en rises again at clock
 * edge 2 after the release, at least 40 ns later, so the restart at 1890 ns gives the
-* regulator the least time the logic allows to return to its start state.
+* regulator the least time the logic allows to return to its start state. Path B and cal_run
+* follow reg_en by five clock cycles (100 ns), as in the sequencer.
 .param on={(1-acmode)*vccd}
 venable enable_source 0 pwl(0 {acmode*vccd} 50n {acmode*vccd} 50.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd} 1890n {acmode*vccd} 1890.1n {vccd})
 renable enable_source enable_in 200
-vpath_b path_b_source 0 pwl(0 {acmode*vccd} 50n {acmode*vccd} 50.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd} 1890n {acmode*vccd} 1890.1n {vccd})
+vpath_b path_b_source 0 pwl(0 {acmode*vccd} 150n {acmode*vccd} 150.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd} 1990n {acmode*vccd} 1990.1n {vccd})
 rpath_b path_b_source path_b_in 200
 vsel0 sel0_source 0 pwl(0 {on} 650n {on} 650.1n 0 1890n 0 1890.1n {on})
 rsel0 sel0_source sel0_in 200
@@ -34,7 +35,7 @@ vsel2 sel2_source 0 pwl(0 0 1050n 0 1050.1n {on} 1450n {on} 1450.1n 0)
 rsel2 sel2_source sel2_in 200
 vsel3 sel3_source 0 pwl(0 {acmode*vccd} 1450n {acmode*vccd} 1450.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd})
 rsel3 sel3_source sel3_in 200
-vcal_run cal_run_source 0 pwl(0 0 50n 0 50.1n {on} 1850n {on} 1850.1n 0 1890n 0 1890.1n {on})
+vcal_run cal_run_source 0 pwl(0 0 150n 0 150.1n {on} 1850n {on} 1850.1n 0 1990n 0 1990.1n {on})
 rcal_run cal_run_source cal_run 50
 vring_run ring_run_source 0 {vccd}
 rring_run ring_run_source ring_run 50

@@ -205,9 +205,12 @@ clone. These cases came out of that reading and of probes of the ring core at vr
      - reliability
      - A clamp of two thick-oxide NMOS in series holds vring at vss while both paths are off.
        The edge before the clamp lets go still couples, so the dip is -0.16 V at ff_hot and
-       the turn-off of path B lifts vring to 2.04 V at ss_cold. Still open.
+       the turn-off of path B lifts vring to 2.04 V at ss_cold. The sequencer now closes path B
+       five cycles after the regulator starts and turns the regulator off a cycle before path B
+       opens, so vring is held by a rail at both edges and stays within -0.065 V and 1.957 V
+       (schematic).
      - cal16 bench, rows vring_min_modes and vring_peak_modes over power-up, path B on, path A
-       on, a count clear and a reset, every corner (pending).
+       on, a count clear and a reset, every corner.
    * - C3
      - A reset during the 1.95 V tap, released at once, leaves vcal near 1.95 V, and the
        1.50 V tap is not reached within the sequencer's 500 ns at tt or ss_cold.

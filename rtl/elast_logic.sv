@@ -32,6 +32,7 @@ module elast_logic (
   localparam int SHORT_WINDOW = 16;
   localparam int STORE_DELAY = 2;
   localparam int PRESET_CYCLES = 2;
+  localparam int PATH_B_DELAY = 5;
 
   typedef enum logic [2:0] {
     START,
@@ -131,20 +132,24 @@ module elast_logic (
       else if (clear_rise) clear_pending <= 1'b1;
 
       case (state)
-        // Regulator on, path B, tap 0, ring running
+        // Regulator on at tap 0
         START: begin
           short_mode <= short_sync[1];
           reg_en     <= 1'b1;
-          path_b_en  <= 1'b1;
           tap_en     <= 4'b0001;
-          cal_run    <= 1'b1;
-          ring_run   <= 1'b1;
           timer      <= 6'(SETTLE_CYCLES - 1);
           state      <= SETTLE;
         end
 
         // Settle, clearing the counter while the clock gate is closed
         SETTLE: begin
+          // Path B closes once vcal is most of the way up. Its gate edge would otherwise
+          // couple into the floating vring and pull it below ground.
+          if (timer == 6'(SETTLE_CYCLES - PATH_B_DELAY)) begin
+            path_b_en <= 1'b1;
+            cal_run   <= 1'b1;
+            ring_run  <= 1'b1;
+          end
           if (timer == 6'd2) count_reset_b <= 1'b0;
           if (timer == 6'd1) count_reset_b <= 1'b1;
           if (timer == 6'd0) begin
@@ -174,8 +179,11 @@ module elast_logic (
           end
         end
 
-        // Ring keeps the regulator loaded until the last store
+        // Regulator off a cycle ahead of path B, so vring follows vcal to ground
+        // and path B's rising gate edge cannot lift it above the 1.95 V tap.
         DRAIN: begin
+          reg_en <= 1'b0;
+          tap_en <= '0;
           if (timer == 6'd0) begin
             cal_run       <= 1'b0;
             path_b_en     <= 1'b0;
@@ -189,11 +197,9 @@ module elast_logic (
           end
         end
 
-        // Ring phase reset, on path A with the regulator off
+        // Ring phase reset, on path A
         PRESET: begin
           path_a_en <= 1'b1;
-          reg_en    <= 1'b0;
-          tap_en    <= '0;
           window    <= 1'b1;
           if (timer == 6'd0) begin
             ring_preset <= 1'b0;

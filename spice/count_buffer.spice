@@ -19,9 +19,4 @@ xrp restore schmitt vccd vccd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.37 
 xon out restore vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clock gate input and wire
 xop out restore vccd vccd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 2x NMOS, near-equal edges
 
-* Estimated wire loads
-cw_schmitt schmitt vss 1f
-cw_restore restore vss 1f
-cw_out out vss 3f
-
 .ends count_buffer

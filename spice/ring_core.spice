@@ -5,9 +5,9 @@
 * Enable gate on vring
 * enable = (meas_armed and aperture) or cal_run or ring_preset, built as two NAND levels so that
 * each aperture edge passes one series pair and one single device and rise and fall track.
-* Even with matched hold-gate lines, a pulsed ring gained about 75 ps a pulse over a continuous
-* one at vring 1.50 V (tt) and far less at 1.95 V. The narrow hvt pull-up xen_p1 delays the window
-* start by a similar amount, most at low vring, which keeps the per-pulse error flat over the rail.
+* A pulsed ring gains part of a stage delay in every hold, because each stage output keeps
+* moving while its held input is frozen (170 ps a pulse at vring 1.50 V, tt, drawn core). The
+* slightly long hvt pull-up xen_p1 delays the window start by about as much, most at low vring.
 xap_n1 armed_n aperture armed_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ wide: little overdrive at vccd 1.62 V, -40 C
 xap_n2 armed_stack meas_armed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as xap_n1
 xap_p1 armed_n aperture vring vring sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the series pair
@@ -18,7 +18,7 @@ xmd_n1 mode_n cal_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xmd_n2 mode_n ring_preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xen_n1 enable_mid armed_n enable_stack vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ window end, trimmed with xen_p1
 xen_n2 enable_stack mode_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ as xen_n1
-xen_p1 enable_mid armed_n vring vring sky130_fd_pr__pfet_01v8_hvt w=1.03 l=0.15 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ aperture trim, see below
+xen_p1 enable_mid armed_n vring vring sky130_fd_pr__pfet_01v8_hvt w=1.03 l=0.19 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ aperture trim, set on the extracted core
 xen_p2 enable_mid mode_n vring vring sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static level
 
 * Hold gate drivers
@@ -96,21 +96,5 @@ xcl_b clamp_mid path_b_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2
 
 * vring decoupling
 xdecap vring vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.1 pF at cap high, 0.27 ns with the 250 ohm path
-
-* Estimated wire loads
-cw_hold0 hold0 vss 1f
-cw_hold1 hold1 vss 1f
-cw_hold2 hold2 vss 1f
-cw_tap tap vss 1f
-cw_hold4 hold4 vss 1f
-cw_out0 out0 vss 1f
-cw_out1 out1 vss 1f
-cw_out2 out2 vss 1f
-cw_out3 out3 vss 1f
-cw_out4 out4 vss 1f
-cw_enable enable vss 4f
-cw_enable_b enable_b vss 4f
-cw_gate_a gate_a vss 10f
-cw_vmax vmax vss 5f
 
 .ends ring_core

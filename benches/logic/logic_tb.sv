@@ -136,11 +136,11 @@ module logic_tb;
       if (k > 0 && n == open[k] - 2) clearing = 1'b1;
     end
 
-    reg_on   = n >= 2 && n <= last_store;
-    path_b   = n >= 2 && n < last_store;
+    reg_on   = n >= 2 && n < last_store - 1;
+    path_b   = n >= 7 && n < last_store;
     path_a   = n > last_store;
-    run_cal  = n >= 2 && n < last_store;
-    run_ring = (n >= 2 && n < last_store) || n >= last_store + 3;
+    run_cal  = n >= 7 && n < last_store;
+    run_ring = (n >= 7 && n < last_store) || n >= last_store + 3;
     preset   = n >= last_store && n < last_store + 2;
     clear_b  = !clearing && !(n >= last_store && n < last_store + 4);
     armed    = n >= last_store + 4;
@@ -163,7 +163,7 @@ module logic_tb;
     last_store = 27 + 3 * period + length + 2;
     if (n < 2) return 4'b0000;
     for (int k = 0; k < 3; k++) if (n < 27 + k * period + length) return 4'b0001 << k;
-    if (n <= last_store) return 4'b1000;
+    if (n < last_store - 1) return 4'b1000;
     return 4'b0000;
   endfunction
 
@@ -275,15 +275,15 @@ module logic_tb;
     int open;
     period = 25 + length;
     $display("calibration with %0d-cycle windows, cycles after the first edge:", length);
-    $display("  reg_en, path_b_en, tap_en[0], cal_run, ring_run rise at 2");
+    $display("  reg_en and tap_en[0] rise at 2, path_b_en, cal_run and ring_run at 7");
     for (int k = 0; k < 4; k++) begin
       open = 27 + k * period;
       $display("  tap %0d: clear at %0d, window %0d to %0d, store at %0d", k,
                k == 0 ? 26 : open - 2, open, open + length, open + length + 2);
     end
     open = 27 + 3 * period + length + 2;
-    $display("  last store, ring halted, path B off, preset on at %0d; path A on, regulator off at %0d",
-             open, open + 1);
+    $display("  regulator off at %0d; last store, ring halted, path B off, preset on at %0d; path A on at %0d",
+             open - 1, open, open + 1);
     $display("  preset off at %0d, ring_run at %0d, counter released and meas_armed at %0d, cal_done at %0d",
              open + 2, open + 3, open + 4, open + 5);
   endtask

@@ -37,21 +37,23 @@ The ring_core enable is cal_run | ring_preset | (meas_armed & aperture). Every o
 
 ## Calibration
 
-After reset release the sequencer turns on the regulator, selects path B and tap 0 and starts the ring. The ring then runs on vcal until the last count is stored, so the regulator sees a constant load. For each tap we wait 25 cycles (500 ns) for vcal to settle, clear the counter, open the clock gate for 64 or 16 cycles and close it. The next tap is selected at the same edge, and the count is stored two cycles later while the next settle runs. The two cycles let the last gated ring edge ripple through the counter.
+After reset release the sequencer turns on the regulator at tap 0. Five cycles later, with vcal most of the way up, it selects path B and starts the ring, which then runs on vcal through the last window, so the regulator sees a constant load while counting. Path B's gate edge couples into vring, so path B only switches while vring is held by a rail: it closes onto a rising vcal, and it opens one cycle after the regulator has been turned off and vring has followed vcal to ground (case C2 of the design review). For each tap we wait 25 cycles (500 ns) for vcal to settle, clear the counter, open the clock gate for 64 or 16 cycles and close it. The next tap is selected at the same edge, and the count is stored two cycles later while the next settle runs. The two cycles let the last gated ring edge ripple through the counter.
 
 Cycle n below is the n-th rising clock edge after rst_n rises, counting from 0. Edge n comes at most (n + 1) x 20 ns after the release.
 
 | Event | 16-cycle | 64-cycle |
 |---|---|---|
-| reg_en, path_b_en, tap_en[0], cal_run and ring_run rise | 2 | 2 |
+| reg_en and tap_en[0] rise | 2 | 2 |
+| path_b_en, cal_run and ring_run rise | 7 | 7 |
 | counter released for tap 0 | 26 | 26 |
 | tap 0 window open, close (tap 1 selected) | 27, 43 | 27, 91 |
 | tap 0 stored | 45 | 93 |
 | tap 1 clear, window open, close, store | 66, 68, 84, 86 | 114, 116, 180, 182 |
 | tap 2 clear, window open, close, store | 107, 109, 125, 127 | 203, 205, 269, 271 |
 | tap 3 clear, window open, close | 148, 150, 166 | 292, 294, 358 |
+| reg_en and tap_en fall | 167 | 359 |
 | tap 3 stored. cal_run, path_b_en and ring_run fall, ring_preset rises, counter cleared | 168 | 360 |
-| path_a_en rises, reg_en and tap_en fall, window opens for good | 169 | 361 |
+| path_a_en rises, window opens for good | 169 | 361 |
 | ring_preset falls | 170 | 362 |
 | ring_run rises | 171 | 363 |
 | count_reset_b and meas_armed rise | 172 | 364 |
