@@ -62,8 +62,8 @@ xchip vdda vccd 0 vmon vref ibias clk rst_n short_window aperture count_clear
 + table_count11 table_count10 table_count9 table_count8 table_count7 table_count6
 + table_count5 table_count4 table_count3 table_count2 table_count1 table_count0 vring vcal elast_chip
 
-* Whole-circuit runs are long, so they take a looser reltol, KLU and device bypass.
-* Calibration and read share the same simulation error, which the table cancels.
+* Whole-circuit runs are long, so they take a looser reltol, KLU, device bypass and steps of up
+* to 200 ps. Calibration and read share the same simulation error, which the table cancels.
 .option reltol=3e-3 klu bypass=1
 
 .control
@@ -73,7 +73,7 @@ save v(vdda) v(vccd) v(vmon) v(vref) v(cal_done) v(aperture) v(vring) v(vcal)
 + v(table_count11) v(table_count10) v(table_count9) v(table_count8) v(table_count7) v(table_count6)
 + v(table_count5) v(table_count4) v(table_count3) v(table_count2) v(table_count1) v(table_count0)
 let stop = table_start + 70n
-tran 100p $&stop
+tran 100p $&stop 0 200p
 
 let vccd_v = 12345
 let at_end = table_start - 10n

@@ -54,9 +54,12 @@ rwindow_open vccd window_open 50
 cwire_ring_clock ring_clock 0 5f
 cwire_gated_clock gated_clock 0 5f
 
+.option klu
+
 .control
 set num_threads=1
-tran 1n 1650n 0 50p
+* Steps of up to 200 ps moved no tap error by more than 0.02 mV against 50 ps (tt).
+tran 1n 1650n 0 200p
 
 * mean of vcal over the last 100 ns of each tap against vref times the tap ratio
 let reference = 0

@@ -193,9 +193,13 @@ clone. These cases came out of that reading and of probes of the ring core at vr
        for 3973 ps while enable_b was low for 4022 ps.
      - erodes the static and droop budgets
      - Standard-threshold line drivers, which keep enable and enable_b within 9 ps of each
-       other at tt. Most of the error turned out to be gained in the holds, so the window
-       start is delayed by a narrow hvt pull-up in the enable gate. Still open at ss_cold and
-       1.95 V (-22.4 ps against 12 ps), and the mismatch copy spreads to +-56 ps.
+       other at tt. Most of the error is gained in the holds, because each stage output keeps
+       moving while its held input is frozen, and on the drawn core (2.2 to 6.6 fF on each
+       stage output) this gain reached +170 ps a pulse at 1.50 V, tt. The window start is
+       delayed by a slightly long hvt pull-up in the enable gate (1.03/0.19 um), trimmed on
+       the extracted core. Still open: +79 ps at 1.50 V, tt, and -56 ps at 1.95 V, ss_cold,
+       because the trims tried leave 80 to 100 ps between the corners. Closing it needs less
+       capacitance on the stage outputs or stages gated in their supply path.
      - gating bench, rows gating_pulse_error_1v50 and gating_pulse_error_1v95, every corner,
        and the gating_mismatch copy (3 samples, 1.50 V, tt). Both open rows stand in the
        pending list.
