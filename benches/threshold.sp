@@ -1,11 +1,11 @@
 ELAST count buffer threshold: held phase stepped through the threshold while vmon and vccd move
 
-* 500 ps apertures step the held ring about a tenth of a period at a time, so the tapped node
+* 1 ns apertures step the held ring a tenth to a fifth of a period at a time, so the tapped node
 * stops near the count buffer's threshold many times. Between apertures vmon droops 150 mV every
 * 20 ns and vccd swings 90 mV every 26 ns. A hold starts 3 ns after its aperture, which leaves the
 * slowest ring time to finish the edge that the aperture started. benches/false_counts.py takes
 * the waveform and counts the toggles in each hold beyond the first.
-.param level=1.80 edge=60p width=500p start=60n steps=64 guard=3n
+.param level=1.80 edge=60p width=1n start=60n steps=64 guard=3n
 .csparam start=start steps=steps guard=guard width=width
 
 * Supplies, moving

@@ -24,8 +24,9 @@ crossings: build
 	  > doc/crossings.md
 
 # Start phase of the pulsed run (design review R4): the first aperture of both rings is made
-# longer by an eighth of a period at a time, ff at -40 C and vring 1.95 V, where the period is 2.5 ns.
-PHASE_LEADS := 0.31n,0.62n,0.94n,1.25n,1.56n,1.88n,2.19n,2.5n
+# longer by an eighth of a period at a time, ff at -40 C and vring 1.95 V, where the extracted
+# ring's period is 3.39 ns.
+PHASE_LEADS := 0.42n,0.85n,1.27n,1.70n,2.12n,2.54n,2.97n,3.39n
 
 phase-sweep: build
 	mkdir -p $(CROSSINGS_OUT)

@@ -21,6 +21,9 @@ def section(folder, corner):
     else:
         lines.append("No table was written. The end of the run's log:")
         lines += ["", "```", *log_lines[-15:], "```"]
+    netlists = sorted((folder / corner / "spec").glob("*/*/cells.spice"))
+    drawn = sum("ring_core, extracted by Magic" in netlist.read_text() for netlist in netlists)
+    lines += ["", f"{drawn} of {len(netlists)} runs simulated the extracted ring core (read from each run's cells.spice)."]
     problems = [line for line in log_lines if any(word in line.lower() for word in PROBLEMS)]
     if problems:
         lines += ["", "Problems printed by the run:", "", "```", *problems, "```"]
@@ -31,7 +34,9 @@ def main(arguments):
     title, target, folder, corners = arguments[0], arguments[1], Path(arguments[2]), arguments[3:]
     lines = [f"# {title}", "",
              f"Written by `make {target}` (crossings/report.py) from its own runs. "
-             "Each section lists every row that its benches reached, met or not, and each status names its view. "
+             "Each section lists every row that its benches reached, met or not. The status and view columns are signoff's, "
+             "which names every view of this configuration schematic, so each section counts the runs whose cell netlists held "
+             "the extracted ring core. "
              "A run that sets its own rail level judges both per-pulse rows at that level, so read each "
              "per-pulse figure against the limit of its own level (20 ps at 1.50 V, 12 ps at 1.95 V).", ""]
     complete = True

@@ -211,8 +211,8 @@ clone. These cases came out of that reading and of probes of the ring core at vr
        The edge before the clamp lets go still couples, so the dip is -0.16 V at ff_hot and
        the turn-off of path B lifts vring to 2.04 V at ss_cold. The sequencer now closes path B
        five cycles after the regulator starts and turns the regulator off a cycle before path B
-       opens, so vring is held by a rail at both edges and stays within -0.065 V and 1.957 V
-       (schematic).
+       opens, so vring is held by a rail at both edges and stays within -0.057 V and 1.957 V
+       (cal16, extracted ring core, sign-off of 5b72f3d).
      - cal16 bench, rows vring_min_modes and vring_peak_modes over power-up, path B on, path A
        on, a count clear and a reset, every corner.
    * - C3
@@ -284,8 +284,8 @@ Review of the plan for the drawn core, the model and the flow
      - faults check
      - The circuit fault is planted in the level shifter, which stays schematic. A ring-core
        slip belongs to the layout script.
-     - fault_circuit on the power_sequence bench. The layout fault (path B drawn with 18
-       fingers) joins the sign-off with the drawn cells and is pending.
+     - fault_circuit on the power_sequence bench, and fault_layout (path B drawn with 18
+       fingers) in the ring core's configuration, caught by LVS.
    * - W4
      - The clock gate and counter bit 0 sit in no flow netlist, so the slack rows would pass
        without timing the stage that toggles at up to 500 MHz.

@@ -47,31 +47,17 @@ foreach {first last} {xsp1 xsp3 xrp xop} {
 # Tap ties, rail drops, and a via on every source or drain that is not on a rail
 foreach name [array names dev] {
     set is_n [regexp {^x(sn|rn|on)} $name]
-    lassign [dict get $dev($name) outer] x1 y1 x2 y2
+    lassign [dict get $dev($name) outer] x1
     if {$is_n} {
-        set tie_y [expr {$y1 + 0.085}]
         set rail $vss_y
         set rail_net vss
     } else {
-        set tie_y [expr {$y2 - 0.085}]
         set rail $top_y
         set rail_net [expr {$x1 > $split ? "vccd" : "vring"}]
     }
-    if {[lsearch $nets($name) $rail_net] < 0} {
-        set centre [expr {($x1 + $x2) / 2.0}]
-        mcon $centre $tie_y
-        line metal1 0.23 $centre $tie_y $centre $rail
-    }
-    foreach column [dict get $dev($name) columns] net $nets($name) {
-        lassign $column x cy1 cy2
-        if {$net eq $rail_net} {
-            mcon $x $tie_y
-            line metal1 0.23 $x [expr {$is_n ? $cy1 : $cy2}] $x $rail
-        } else {
-            set y [expr {($cy1 + $cy2) / 2.0}]
-            via1 $x $y
-            lappend pin($net) [list $x $y]
-        }
+    foreach found [tie_and_pins $dev($name) $nets($name) $rail_net $rail $is_n] {
+        lassign $found net x y
+        lappend pin($net) [list $x $y]
     }
 }
 

@@ -191,6 +191,31 @@ proc put {name info x y edge} {
 }
 
 # Ports go on metal in the top cell, numbered in the schematic's order
+# Body tie to the rail when no source is on it, a rail drop for each source or drain on the
+# rail, and a via on every other one. Returns {net x y} for each via.
+proc tie_and_pins {info device_nets rail_net rail is_n} {
+    lassign [dict get $info outer] x1 y1 x2 y2
+    set tie_y [expr {$is_n ? $y1 + 0.085 : $y2 - 0.085}]
+    if {[lsearch $device_nets $rail_net] < 0} {
+        set centre [expr {($x1 + $x2) / 2.0}]
+        mcon $centre $tie_y
+        line metal1 0.23 $centre $tie_y $centre $rail
+    }
+    set found {}
+    foreach column [dict get $info columns] net $device_nets {
+        lassign $column x cy1 cy2
+        if {$net eq $rail_net} {
+            mcon $x $tie_y
+            line metal1 0.23 $x [expr {$is_n ? $cy1 : $cy2}] $x $rail
+        } else {
+            set y [expr {($cy1 + $cy2) / 2.0}]
+            via1 $x $y
+            lappend found [list $net $x $y]
+        }
+    }
+    return $found
+}
+
 proc pin_label {name layer x y index} {
     box [on_grid [expr {$x - 0.07}]]um [on_grid [expr {$y - 0.07}]]um [on_grid [expr {$x + 0.07}]]um [on_grid [expr {$y + 0.07}]]um
     label $name c $layer

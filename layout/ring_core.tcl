@@ -134,24 +134,9 @@ rect nwell [expr {$ring_left - 0.25}] [expr {$channel - 0.18}] [expr {$row_right
 foreach name [array names dev] {
     set is_n [is_n $name]
     set rail_net [expr {$is_n ? "vss" : "vring"}]
-    set rail $rail_y($rail_net,[region $name])
-    lassign [dict get $dev($name) outer] x1 y1 x2 y2
-    set tie_y [expr {$is_n ? $y1 + 0.085 : $y2 - 0.085}]
-    if {[lsearch $nets($name) $rail_net] < 0} {
-        set x [expr {($x1 + $x2) / 2.0}]
-        mcon $x $tie_y
-        line metal1 0.23 $x $tie_y $x $rail
-    }
-    foreach column [dict get $dev($name) columns] net $nets($name) {
-        lassign $column x cy1 cy2
-        if {$net eq $rail_net} {
-            mcon $x $tie_y
-            line metal1 0.23 $x [expr {$is_n ? $cy1 : $cy2}] $x $rail
-        } else {
-            set y [expr {($cy1 + $cy2) / 2.0}]
-            via1 $x $y
-            lappend pin($net) [list $x $y [expr {$is_n ? "n" : "p"}]]
-        }
+    foreach found [tie_and_pins $dev($name) $nets($name) $rail_net $rail_y($rail_net,[region $name]) $is_n] {
+        lassign $found net x y
+        lappend pin($net) [list $x $y [expr {$is_n ? "n" : "p"}]]
     }
 }
 

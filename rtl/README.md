@@ -15,7 +15,7 @@ elast_logic is the digital part of ELAST: the calibration sequencer, the upper e
 | clk | input | 50 MHz clock |
 | rst_n | input | reset, asserted asynchronously and released through two flops. It must stay low until vdda, vref and ibias are valid. |
 | short_window | input | 16-cycle windows when high, 64-cycle windows when low. Sampled once at reset release. |
-| aperture | input | the measurement pin. It also goes straight to the enable gate in ring_core, and the logic only uses it to decide when to arm. It must stay low from reset until cal_done, and during a count clear. Each pulse must be at least 0.5 ns wide, because shorter pulses do not open the hold gates at ss_cold. |
+| aperture | input | the measurement pin. It also goes straight to the enable gate in ring_core, and the logic only uses it to decide when to arm. It must stay low from reset until cal_done, and during a count clear. Each pulse must be at least 1 ns wide, because shorter pulses do not get through the enable gate at the slow corners and the low end of the rail. |
 | count_clear | input | a rising edge clears the counter and resets the ring phase. Taken only in measurement mode while the ring is halted. |
 | table_select[1:0] | input | table entry shown on table_count |
 | count_q0 | input | Q of the kit flop that holds counter bit 0, clocked by the clock gate output |

@@ -47,3 +47,5 @@ A longer channel follows the ring's own long-channel stages better over the rail
 We kept 1.03/0.19 um, which holds the count difference to 1.5 counts at every corner against the limit of 3 and gives the smallest worst per-pulse error. Between tt and ss_cold at 1.95 V the error still spreads by 80 to 100 ps for every trim we tried, so no start delay can hold 12 ps at 1.95 V and 20 ps at 1.50 V at every corner. Probing at ss_cold showed the enable lines 30 ps narrower than at tt, and the rest of the spread is the smaller gain per hold at ss_cold.
 
 Closing these rows needs far less capacitance on the stage outputs, for example each stage drain sharing its diffusion with the next hold gate, or stages gated in their own supply path so that the output is the held node. Both change the ring core and its layout and are not done yet.
+
+`make crossings` on the extracted core with this trim found the largest errors away from the sign-off corners: +121.9 ps at 1.50 V and +90.7 ps at 1.95 V at ff, -40 C with both supplies low, where 128 pulses and one window differ by 3.38 counts against the specification's 3, and +161.9 ps at ss_cold and 1.65 V.
