@@ -212,7 +212,9 @@ clone. These cases came out of that reading and of probes of the ring core at vr
        the turn-off of path B lifts vring to 2.04 V at ss_cold. The sequencer now closes path B
        five cycles after the regulator starts and turns the regulator off a cycle before path B
        opens, so vring is held by a rail at both edges and stays within -0.057 V and 1.957 V
-       (cal16, extracted ring core, sign-off of 5b72f3d).
+       (cal16, extracted ring core, sign-off of 5b72f3d). A reset during the 1.95 V tap
+       with an immediate release still takes vring to -0.110 V when path B closes again
+       (loop bench waveform, tt), which no row holds yet and stands in the pending list.
      - cal16 bench, rows vring_min_modes and vring_peak_modes over power-up, path B on, path A
        on, a count clear and a reset, every corner.
    * - C3

@@ -91,7 +91,7 @@ The ring core and the count buffer are drawn by `layout/ring_core.tcl` and `layo
 
 Both cells are signed off as drawn. `signoff/ring_core.toml` checks DRC, LVS and the capacitance-only extraction and runs the gating bench on the extracted core at every corner, and `signoff/elast.toml` simulates the extracted ring core and count buffer in every bench. The other blocks are still schematics with estimated wire loads. The planted layout fault draws path B with 18 fingers where path A has 20, and LVS catches it.
 
-The extraction puts 2.2 fF of wiring on each stage output (6.6 fF on out4, which closes the ring) and 2.7 to 3.6 fF on each held node, where the schematic had assumed 1 fF. The drawn ring therefore runs at about three quarters of the first schematic's frequency, and each hold gains more phase (see the failure note on the per-pulse error on the extracted ring core).
+The capacitance-only extraction of a00562f's layout (`signoff extract`, summed a net at a time) puts 2.3 to 3.6 fF of wiring on the stage outputs (6.1 fF on out4, which closes the ring) and 2.7 to 3.6 fF on each held node, where the schematic had assumed 1 fF. The drawn ring therefore runs at about three quarters of the first schematic's frequency, and each hold gains more phase (see the failure note on the per-pulse error on the extracted ring core).
 
 ![Ring core layout](doc/ring_core_layout.png)
 
