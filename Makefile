@@ -10,6 +10,9 @@ all: build
 include logic.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include flow/flow.mk
+include records/records.mk
+include doc/doc.mk
 
 build: cosim layout
 

@@ -58,8 +58,9 @@ First review
      - The ring is reset to a known phase with every counter clear and the host adds half a
        count.
      - droop bench prints the count and error at each delay (0, 5, 10 and 15 ns). The ring
-       bench prints the measured start phase (C7). The model's start-phase sweep comes with
-       the model and is pending.
+       bench prints the measured start phase (C7). The model takes the start phase at each
+       rail level from its own ring runs, less the count buffer's output delay, and scans the
+       rail in 10 mV steps, which walks the read through every fraction of a count.
    * - R6
      - With apertures 25 us apart at ff_hot, leakage into the held nodes creeps about one
        count a gap.
@@ -128,9 +129,10 @@ Every one of them held for the plan.
      - erodes the static budget
      - The time from count_clear to reading count is limited to 300 us, which the static
        budget sets (README, section Static read budget). For a 64-aperture read this allows apertures up
-       to 4.6 us apart. The creep over that time is to be added to the model's static error.
-     - creep bench at ff_hot (hold_creep_gap, hold_creep_read). The model's share is pending
-       with the model.
+       to 4.6 us apart. The model adds the creep of one 300 us hold, from its own run at
+       1.95 V, to every read.
+     - creep bench at ff_hot (hold_creep_gap, hold_creep_read), and the model bench at every
+       corner (creep_counts).
    * - S2
      - A read can end with the tapped node on the count buffer's threshold. The buffer
        then toggles on every later droop of vmon or vccd during the gap and clocks the
@@ -146,12 +148,13 @@ Every one of them held for the plan.
        recovery allow about 13 mV at ff_hot, so a pulsed read can miss 25 mV while a model
        that uses one continuous window passes.
      - static_read_error passes falsely
-     - The model's static read will be a train of 4 ns pulses, with aperture error plus
-       recovery held to about 13 ps a pulse at ff_hot. The measured per-pulse error is
-       +10 ps at 1.95 V but +55 ps at 1.50 V (tt), so the gating bench must cover the low
-       levels too.
-     - gating bench at 1.50 and 1.95 V, every corner. The model's pulse train is pending
-       (model_pulse_train).
+     - The model takes every static read both as one 64-cycle aperture and as 64 pulses of
+       4 ns, with the per-pulse error (aperture and vring recovery) of its own 16-pulse runs
+       at 1.50, 1.65, 1.80 and 1.95 V, and prints the worse. The 13 ps a pulse is not held
+       on the extracted core (C1).
+     - gating bench at 1.50 and 1.95 V, every corner, and the model bench at every corner.
+       The pulsed read misses 25 mV at ss_cold and ff_hot, and static_read_error stands in
+       the pending list.
    * - S4
      - The aperture was armed at its first low after cal_done. A pulse train already
        running when calibration ends can keep the sequencer from arming, and a train that
@@ -271,8 +274,8 @@ Review of the plan for the drawn core, the model and the flow
      - static read error found only in the model
      - The static budget (README, section Static read budget) sets the per-pulse limit at
        12 ps at 1.95 V and 20 ps at 1.50 V, and the read time at 300 us.
-     - gating rows at both levels, creep rows at ff_hot, and the model's static error once
-       the model is built.
+     - gating rows at both levels, creep rows at ff_hot, and the model bench's static error
+       at every corner, which the model report under doc/ splits term by term.
    * - W2
      - Gating at more levels, a mismatch run, the extracted core, new benches, the model and
        faults would take CI to about 250 to 280 core-minutes.
@@ -286,16 +289,19 @@ Review of the plan for the drawn core, the model and the flow
      - faults check
      - The circuit fault is planted in the level shifter, which stays schematic. A ring-core
        slip belongs to the layout script.
-     - fault_circuit on the power_sequence bench, and fault_layout (path B drawn with 18
-       fingers) in the ring core's configuration, caught by LVS.
+     - fault_circuit on the power_sequence bench, fault_circuit_model (a tap string
+       resistor entered at a tenth of its length) on the model bench's tap error, and
+       fault_layout (path B drawn with 18 fingers) in the ring core's configuration, caught
+       by LVS.
    * - W4
      - The clock gate and counter bit 0 sit in no flow netlist, so the slack rows would pass
        without timing the stage that toggles at up to 500 MHz.
      - slack rows pass falsely
-     - The flow's top wraps elast_logic with those two kit cells.
-     - pending with the flow.
+     - The flow's top wraps elast_logic with those two kit cells, marked dont_touch.
+     - flow bench (rows flow_route to hold_slack_fast). Its worst setup path at the slow
+       corner is counter bit 0's own toggle within the 2 ns ring period.
    * - W5
      - New measurement code (start phase, flow reports) had no tests.
      - wrong figures
      - Known-answer tests for the start phase, and for the threshold bench's false counts.
-     - unit tests in CI. The flow reader's tests are pending with the flow.
+     - unit tests in CI, among them those of the flow reader and of the model.

@@ -1,0 +1,256 @@
+"""Model bench: block runs at the corner in signoff's run folder, then the model's figures."""
+
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+
+import elast_model as model
+from elast_model import host
+
+MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(MODEL_DIR)
+
+RING_LEVELS = (1.45, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95, 2.00)
+PULSE_LEVELS = (1.50, 1.65, 1.80, 1.95)
+AGREEMENT_LEVELS = (1.50, 1.80, 1.95)
+TRAIN_PULSES = 16
+CREEP_LEVEL = 1.95
+READ_TIME_LIMIT = "300u"
+TAP_SAMPLES = 30
+TAP_BATCH = 3
+TAP_SEED = 101
+SHEET_OHMS = 350  # res_high_po, ohms a square with its heads, typical
+EDGE = "100p"
+DRIFT_C = 40
+TEMPERATURE_RANGE = (-40, 125)
+
+
+class RunFailed(RuntimeError):
+    pass
+
+
+class Runner:
+    """Writes each deck into the run folder with the corner's header and cells, and runs it."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+
+    def run(self, name, template, parameters, body="", temperature=None, readout="", seed=None):
+        with open(os.path.join(MODEL_DIR, template)) as source:
+            title, rest = source.read().split("\n", 1)
+        rest = rest.replace("*> read-out\n", readout)
+        # ngspice keeps the first seed it reads, so a deck's own seed goes ahead of the header's
+        lines = [title] + ([f".option seed={seed}"] if seed is not None else []) + [
+                 f".include {self.header}", f".include {self.netlist}",
+                 f".include {os.path.join(ROOT, 'spice', 'regulator.spice')}",
+                 f".include {os.path.join(MODEL_DIR, 'cases.spice')}"]
+        if temperature is not None:
+            lines.append(f".temp {temperature}")
+        lines += [f".param {key}={value}" for key, value in parameters.items()]
+        lines += [f".csparam {key}={key}" for key in parameters]
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as output:
+            output.write("\n".join(lines) + "\n" + body + rest)
+        log = os.path.join(self.folder, f"{name}.log")
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck], stdout=output, stderr=subprocess.STDOUT,
+                                    cwd=self.folder, timeout=900)
+        with open(log) as output:
+            text = output.read()
+        errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+        if result.returncode != 0 or errors:
+            raise RunFailed(f"{name}: exit {result.returncode}, {errors[:3]}")
+        return host.figures(text)
+
+
+def need(values, keys, name):
+    missing = [key for key in keys if key not in values or not math.isfinite(values[key])]
+    if missing:
+        raise RunFailed(f"{name}: missing {', '.join(missing)}")
+    return [values[key] for key in keys]
+
+
+def ring_runs(runner, temperature=None, tag=""):
+    """Short runs at every ring level. Each run's stop follows the period of the level below it."""
+    periods, phases, rails, currents = [], [], [], []
+    previous_ns = None
+    for level in RING_LEVELS:
+        stop_ns = 350 if previous_ns is None else 45 + 14 * previous_ns
+        name = f"ring{tag}_{level:.2f}"
+        values = runner.run(name, "ring.sp", {"level": level, "edge": EDGE, "stop": f"{stop_ns:.0f}n"},
+                            temperature=temperature)
+        period, delay, enable, rail, current = need(
+            values, ["period_ns", "output_delay_ns", "enable_s", "rail_v", "current_ua"], name)
+        edges = need(values, [f"edge{index}_s" for index in range(1, 7)], name)
+        periods.append(period)
+        # The edge in flight when the ring stops is still counted, so a read counts from an
+        # effective phase that is earlier than the first output edge by the output delay.
+        phases.append(host.start_phase(enable, edges) - delay / period)
+        rails.append(rail)
+        currents.append(current)
+        previous_ns = period
+    return model.Ring(RING_LEVELS, periods, phases), rails, currents
+
+
+def window_counts(runner):
+    counts = []
+    for level in AGREEMENT_LEVELS:
+        name = f"window_{level:.2f}"
+        values = runner.run(name, "window.sp", {"level": level, "edge": EDGE, "window": f"{model.WINDOW_NS:g}n"})
+        counts.append(need(values, ["count"], name)[0])
+    return counts
+
+
+def pulse_errors(runner):
+    resume = 30 + TRAIN_PULSES * 20 + 10
+    errors = []
+    for level in PULSE_LEVELS:
+        name = f"pulses_{level:.2f}"
+        values = runner.run(name, "pulses.sp", {"level": level, "edge": EDGE, "pulses": TRAIN_PULSES,
+                                                 "resume": f"{resume}n"})
+        errors.append(need(values, ["pulse_error_ps"], name)[0])
+    return errors
+
+
+def creep(runner):
+    resume = 30 + TRAIN_PULSES * 20 + 10
+    values = runner.run("creep", "creep.sp", {"level": CREEP_LEVEL, "edge": EDGE, "pulses": TRAIN_PULSES,
+                                              "resume": f"{resume}n", "hold": READ_TIME_LIMIT})
+    return need(values, ["creep_counts"], "creep")[0]
+
+
+STAGE_LINE = re.compile(r"^(xs1_[np])\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+([^$]*)", re.M)
+
+
+def stage_devices():
+    """The inner ring stage as drawn in the ring core's schematic: (name, model, sizes) of both devices."""
+    with open(os.path.join(ROOT, "spice", "ring_core.spice")) as source:
+        found = {name: (device, sizes.strip()) for name, device, sizes in STAGE_LINE.findall(source.read())}
+    if set(found) != {"xs1_n", "xs1_p"}:
+        raise RunFailed(f"ring stage devices not found in the ring core schematic: {sorted(found)}")
+    return found
+
+
+def stage_noise(runner, periods):
+    devices = stage_devices()
+    body = []
+    for level in PULSE_LEVELS:
+        tag = f"{round(level * 100)}"
+        nmos, pmos = devices["xs1_n"], devices["xs1_p"]
+        body += [f"vrail_{tag} supply_{tag} 0 dc {level} ac 1",
+                 f"xn_{tag} out_{tag} out_{tag} 0 0 {nmos[0]} {nmos[1]}",
+                 f"xp_{tag} out_{tag} out_{tag} supply_{tag} supply_{tag} {pmos[0]} {pmos[1]}",
+                 f"xload_n_{tag} load_{tag} out_{tag} 0 0 {nmos[0]} {nmos[1]}",
+                 f"xload_p_{tag} load_{tag} out_{tag} supply_{tag} supply_{tag} {pmos[0]} {pmos[1]}"]
+    values = runner.run("stage_noise", "stage_noise.sp", {}, body="\n".join(body) + "\n")
+    sigmas = []
+    for level, period in zip(PULSE_LEVELS, periods):
+        noise_uv = need(values, [f"noise_uv_{round(level * 100)}"], "stage_noise")[0]
+        sigmas.append(model.stage_sigma_ps(noise_uv * 1e-6, level, period))
+    return sigmas
+
+
+def tap_statistics(runner, currents):
+    """Mean and sigma of each tap over regulator copies that each draw their own mismatch.
+
+    One operating point of every copy at once takes minutes, because gmin stepping slows with the
+    size of the matrix, so the copies are split over decks of a few each, every deck with its own seed."""
+    loads = []
+    for volts in host.TAP_VOLTS:
+        load_ohms = volts / (model.interpolate(list(RING_LEVELS), currents, volts) * 1e-6)
+        loads.append(load_ohms / SHEET_OHMS * 0.69)
+    errors = [[] for _ in host.TAP_VOLTS]
+    for batch in range(TAP_SAMPLES // TAP_BATCH):
+        body, readout, names = [], "", []
+        for tap, length in enumerate(loads):
+            selects = " ".join("select_high" if index == tap else "select_low" for index in range(4))
+            for copy in range(TAP_BATCH):
+                name = f"vcal_{tap}_{copy}"
+                body.append(f"xcopy_{tap}_{copy} {name} vref_source vdda {selects} model_regulator"
+                            f" load_length={length:.2f}")
+                readout += f"let value = v({name})\necho \"{name} = $&value\"\n"
+                names.append((tap, name))
+        values = runner.run(f"taps_{batch}", "taps.sp", {}, body="\n".join(body) + "\n", readout=readout,
+                            seed=TAP_SEED + batch)
+        for tap, name in names:
+            errors[tap].append((need(values, [name], f"taps_{batch}")[0] - host.TAP_VOLTS[tap]) * 1000)
+    return [statistics.mean(tap) for tap in errors], [statistics.stdev(tap) for tap in errors]
+
+
+def drift_temperatures(temperature):
+    return [other for other in (temperature + DRIFT_C, temperature - DRIFT_C)
+            if TEMPERATURE_RANGE[0] <= other <= TEMPERATURE_RANGE[1]]
+
+
+def write_csv(folder, name, header, rows):
+    with open(os.path.join(folder, name), "w") as output:
+        output.write(header + "\n")
+        for row in rows:
+            output.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 1
+
+    try:
+        ring, rails, currents = ring_runs(runner)
+        core_counts = window_counts(runner)
+        pulse_errors_ps = pulse_errors(runner)
+        creep_counts = creep(runner)
+        stage_sigmas = stage_noise(runner, [ring.period_ns(level) for level in PULSE_LEVELS])
+        tap_means, tap_sigmas = tap_statistics(runner, currents)
+        drift_rings = [ring_runs(runner, other, f"_{other:+.0f}C")[0] for other in drift_temperatures(temperature)]
+    except (RunFailed, ValueError, subprocess.TimeoutExpired) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
+
+    corner = model.Corner(ring, tap_means, tap_sigmas, PULSE_LEVELS, pulse_errors_ps, creep_counts, stage_sigmas)
+    curve = model.error_curve(corner)
+    static = model.worst_of(curve)
+    drift = max((model.worst_of(model.error_curve(corner, other)) for other in drift_rings), key=abs)
+    model_counts = [corner.expected_count(level) for level in AGREEMENT_LEVELS]
+    agreement = model.agreement_pct(model_counts, core_counts)
+
+    write_csv(folder, "frequency.csv", "vring_v,frequency_mhz",
+              [(level, ring.frequency_ghz(level) * 1000) for level in RING_LEVELS])
+    write_csv(folder, "table.csv", "tap_v,count",
+              [(volts, model.WINDOW_NS * ring.frequency_ghz(volts)) for volts in host.TAP_VOLTS])
+    write_csv(folder, "read_error.csv", "rail_v,aperture_error_mv,pulses_error_mv", curve)
+
+    figures = {"static_error_mv": abs(static), "static_error_signed_mv": static,
+               "static_error_window_mv": max(abs(row[1]) for row in curve),
+               "static_error_pulses_mv": max(abs(row[2]) for row in curve),
+               "drift_error_mv": abs(drift), "agreement_pct": agreement,
+               "tap_error_mv": max(abs(error) for errors in model.tap_extremes(tap_means, tap_sigmas)
+                                   for error in errors),
+               "creep_counts": creep_counts}
+    for level, counted, modelled in zip(AGREEMENT_LEVELS, core_counts, model_counts):
+        figures[f"core_count_{round(level * 100)}"] = counted
+        figures[f"model_count_{round(level * 100)}"] = modelled
+        figures[f"model_integer_count_{round(level * 100)}"] = corner.model_count(level)
+    for level, error, sigma in zip(PULSE_LEVELS, pulse_errors_ps, stage_sigmas):
+        figures[f"pulse_error_ps_{round(level * 100)}"] = error
+        figures[f"stage_jitter_fs_{round(level * 100)}"] = sigma * 1000
+    for volts, mean, sigma in zip(host.TAP_VOLTS, tap_means, tap_sigmas):
+        figures[f"tap_mean_mv_{round(volts * 100)}"] = mean
+        figures[f"tap_sigma_mv_{round(volts * 100)}"] = sigma
+    for level, rail, phase in zip(RING_LEVELS, rails, ring.phases):
+        figures[f"start_phase_{round(level * 100)}"] = phase
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+* Test circuits of the model's runs
+
+* One ring on path A from a rail level, with its count buffer and the counter's clock gate and first flop
+.subckt model_ring aperture_source out vring level vdda vccd ring_preset ring_run
+rsource level vmon 2
+rcal_string vcal 0 10k
+rpath_a vdda path_a_on 200
+rpath_b vdda path_b_gate 200
+rarmed vccd meas_armed 200
+rcal_run 0 cal_run 200
+raperture aperture_source aperture 100
+xcore vmon vcal vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate tap ring_core
+xbuffer tap out vring vccd 0 count_buffer
+xgate out vccd 0 0 vccd vccd gclk sky130_fd_sc_hd__dlclkp_1
+xtoggle gclk toggle_n vccd 0 0 vccd vccd toggle toggle_n sky130_fd_sc_hd__dfrbp_1
+.ends model_ring
+
+* One regulator on one tap, loaded by a res_high_po that draws the running ring's mean current
+* Every copy has its own bias and reference resistor, so each draws its own mismatch.
+.subckt model_regulator vcal vref_source vdda tap0 tap1 tap2 tap3 load_length=100
+rref vref_source vref 100
+ibias vdda ibias 10u
+ren vdda en 200
+ren_b en_b 0 200
+xregulator vcal vref ibias en en_b tap0 tap1 tap2 tap3 vdda 0 regulator
+xload vcal 0 0 sky130_fd_pr__res_high_po_0p69 l={load_length}
+.ends model_regulator

@@ -78,6 +78,8 @@ The calibration tail runs the same steps. count_clear is synchronised and taken 
 
 Counter bits 11 to 1 toggle on the falling edge of the bit below, so each is a generated clock. The path from the counter (count_q0 and bits 11 to 1) to the table registers and to the count port is read only while the clock gate is closed or the ring is halted. A store comes two cycles after the gate closes, and the host reads count after an aperture train. This is the written reason for the false path from the counter clocks to clk. aperture, count_clear and short_window are asynchronous and go through two-flop synchronisers. rst_n is released through the reset synchroniser.
 
+The flow times the logic with the clock gate and bit 0 as kit cells, and its constraints (`flow/constraint.sdc`) add two more false paths, from the window register to the clock gate and from clk to the counter resets. The Logic flow section of the project README gives their reasons.
+
 ## ngspice model
 
 `make cosim` builds build/logic/elast_logic.so with Verilator and writes build/logic/elast_logic_model.spice, the d_cosim model card with the absolute path of the library. benches/logic_cosim.spice includes that card and defines the subcircuit elast_logic_cosim. Its ports are vccd, vss, the inputs in the order below and then the outputs in the order below, with bus bits from the MSB down.
