@@ -16,6 +16,45 @@ At power-up the sequencer switches the ring onto a regulated calibration rail (v
  vdda-present detector ─► and2b with rst_n ─► reset of elast_logic
 ```
 
+## Getting started
+
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, GNU make, g++ and Python 3 with pytest. `.ci/run` installs the Debian and PyPI packages and stops if one of the others is missing.
+
+Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which the tests print at the end.
+
+```
+make main    # reset, 64-cycle calibration, static 1.70 V read and the droop reads at tt
+make test    # unit tests, then signoff run on every configuration in signoff/, then the pending list
+```
+
+`make main` prints the table (`table0` to `table3`), the read counts and the read errors in mV. `make test` is what CI runs. The longer sweeps run outside CI and write their records under `doc/`, failures included:
+
+```
+make crossings             # each block's shortest bench where the specification's ranges cross (about 40 min on 8 cores)
+make phase-sweep           # gating at ff, -40 C, 1.95 V with the pulsed run's start phase at eight values
+make calibration-records   # full 64-cycle calibrations and static reads on transistors at every corner (about 20 min)
+```
+
+After a sign-off run, `make tables RUN="clean-clone sign-off of 1234abc"` writes the results table below and the datasheet's electrical table from `build/signoff`, `make model-report RUN=...` writes the model report under `doc/` from the model bench's logs of the same run, and `make plots` draws the datasheet's plots. The plots need matplotlib (`python3 -m pip install --user matplotlib`), and the layout picture needs Magic and KLayout. CI runs none of these.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| ring_core | spice/ring_core.spice, layout/ring_core.tcl | NAND and four inverters with a hold gate before every stage, enable gate, ring reset, rail paths A and B, path A driver on max(vdda, vmon), vring clamp while both paths are off, vring decoupling |
+| count_buffer | spice/count_buffer.spice, layout/count_buffer.tcl | Schmitt input on vring, output at vccd swing |
+| level_shifter | spice/level_shifter.spice | vccd to vdda, off by default while vccd is absent |
+| ota | spice/ota.spice | two-stage Miller OTA, g5v0d10v5 PMOS pair |
+| tap_string | spice/tap_string.spice | res_high_po_2p85 string and four tap switches |
+| regulator | spice/regulator.spice | soft start, OTA, pass device with replica park, string, vcal decoupling |
+| elast | spice/elast.spice | the analog IP with the clock gate and counter bit 0 (kit cells), and the vdda-present detector that holds the logic in reset |
+| elast_logic | rtl/ | sequencer, counter bits 11 to 1, table (see rtl/README.md) |
+| host reader | host/elast_host.py | count to volts through the calibration table |
+| read model | model/ | the model, its bench and its report |
+| flow | flow/ | elast_logic through the stock OpenROAD flow |
+
+The pins, modes, calibration sequence, read procedure and pin rules are in the datasheet (`doc/datasheet.md`).
+
 ## Results
 
 The table below is written by `doc/tables.py` from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 40d2d05. `signoff/ring_core.toml` ended SIGNOFF PASS. `signoff/elast.toml` ended SIGNOFF OPEN with 31 of 42 spec items passed and both planted faults caught, and every failure stands in `signoff/pending`. The table that signoff writes for the models configuration labels every figure "on the schematic", although its decks held the extracted ring core and count buffer (capacitance only), so the Source column is read from each run's cell netlists instead.
@@ -76,23 +115,13 @@ Figures from the clean-clone sign-off of 40d2d05, the worst over every corner an
 
 The ring bench in the same run gives a start phase of 0.32 to 0.38 of a period over every corner, level and temperature end, which the host's default of 0.34 follows within 0.04. The records of `make crossings` and `make phase-sweep` are under `doc/`, both made on the extracted core at a00562f. The phase sweep at ff with -40 C and vring 1.95 V gave 2.49 to 2.64 counts between 128 pulses and one window over eight start phases, against 3.
 
-## Static read budget
+## Read model
 
-The model will judge a static read as the worse of one 64-cycle aperture and 64 apertures of 4 ns. We budget the pulsed read, which is the worse one, where a count is coarsest: at the low and high ends of the rail at ff_hot, and at 1.50 V at ss_cold. One count is 1/(N x S) in volts, for N counts in the 256 ns of ring time and a sensitivity S = d(ln f)/dV taken over the next 150 mV step. Frequencies, tap errors, aperture errors and creep are from the extracted ring core in the sign-off run above. Curvature and jitter are the plan's estimates until the model measures them.
+The static read accuracy that the specification asks for is judged by the read model under `model/`. The model says a count is the ring's frequency at its rail times the time the ring runs, and its bench (`model/bench.py`, bench model) measures every parameter at the corner being signed off: f(V) and the start phase from short ring runs at eight levels, the per-pulse error with vring recovery from 16-pulse runs at the four tap levels, hold creep over the 300 us read-time limit, tap mean and sigma from 30 regulator copies that each draw their own mismatch, and jitter from .noise of one ring stage (an estimate). It then scans the rail from 1.50 to 1.95 V in 10 mV steps, reads it through the host's own conversion as one 64-cycle aperture and as 64 pulses of 4 ns, and prints the worst error over every combination of tap extremes and table counts. The same reads 40 C from the calibration temperature give the drift figure, and the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's count of one 1280 ns aperture in the same run. A run takes about 6 minutes a corner.
 
-| Term, mV | ff_hot, 1.95 V | ff_hot, 1.50 V | ss_cold, 1.50 V |
-|---|---|---|---|
-| ring frequency, sensitivity | 257 MHz, 0.98 per V | 150 MHz, 1.46 per V | 77 MHz, 2.98 per V |
-| one count | 15.5 | 17.9 | 17.1 |
-| tap error, mean + 3 sigma (taps rows) | 7.3 | 5.5 | 9.8 |
-| quantization, half a count | 7.8 | 8.9 | 8.5 |
-| table curvature (estimate) | 3 | 3 | 3 |
-| jitter (estimate) | 1 | 1 | 1 |
-| aperture error as measured (+38.0, +10.1 and +70.8 ps a pulse) | 9.7 | 1.7 | 5.9 |
-| hold creep over 300 us | 1.4 | 1.6 | 0 (not run, leakage at -40 C is far below ff_hot's) |
-| sum | 30.2 | 21.7 | 28.2 |
+The datasheet explains each term, and the model report under `doc/` gives every parameter and the static error with one term taken out at a time. One 64-cycle aperture reads within about 11 mV at every corner. The 64-pulse read has only 256 ns of ring time, so quantization and curvature alone cost about 12 mV, and the per-pulse error of the drawn ring core takes the worst read past 25 mV at ss_cold and ff_hot (design review case C1). The planted fault fault_circuit_model enters one resistor of the tap string at a tenth of its length, and the model's tap error (row model_tap_error, our own) catches it.
 
-Summed this way the budget misses 25 mV at ff_hot and 1.95 V and at ss_cold and 1.50 V. The drawn ring runs at about three quarters of the first schematic's frequency, which makes each count coarser, and the aperture error is far above the 12 and 20 ps that the per-pulse rows were set from. The terms add linearly here, while quantization and tap error are not worst at the same time, so a model that combines them by their statistics may come out lower. The read time (300 us from count_clear to reading count) still holds. The creep bench at ff_hot gave 0.092 count over one 300 us hold, and with a 64-aperture read the read time allows apertures up to 4.6 us apart. A slower PWM must read fewer apertures or accept the creep, which grows linearly with the time.
+The read time still holds. The creep bench at ff_hot gives about 0.09 count over one 300 us hold, and with a 64-aperture read the read time allows apertures up to 4.6 us apart. A slower PWM must read fewer apertures or accept the creep, which grows linearly with the time.
 
 ## Benches
 
@@ -127,7 +156,7 @@ The capacitance-only extraction of a00562f's layout (`signoff extract`, summed a
 
 ## Datasheet
 
-The datasheet for a designer who integrates ELAST is `doc/datasheet.md`. Its electrical table and the results table above are written by `make tables RUN="clean-clone sign-off of 1234abc"` from the sign-off run in `build/signoff`, where RUN names that run. `make plots` draws the datasheet's plots from the same run with `doc/plots.py` and redraws the layout picture. The plots need matplotlib (`python3 -m pip install --user matplotlib`), and the layout picture needs Magic and KLayout. CI runs neither target.
+The datasheet for a designer who integrates ELAST is `doc/datasheet.md`. The calibration records of `make calibration-records` are compared with the model there.
 
 ## Logic flow
 
