@@ -20,8 +20,16 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means the rest is on the pending list.
+# The configurations run side by side, because the models configuration leaves most cores idle while
+# its faults rerun the model bench. Each log is printed whole once both have ended.
 signoff: build
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -149,7 +149,7 @@ Every one of them held for the plan.
        that uses one continuous window passes.
      - static_read_error passes falsely
      - The model takes every static read both as one 64-cycle aperture and as 64 pulses of
-       4 ns, with the per-pulse error (aperture and vring recovery) of its own 16-pulse runs
+       4 ns, with the per-pulse error (aperture and vring recovery) of its own 12-pulse runs
        at 1.50, 1.65, 1.80 and 1.95 V, and prints the worse. The 13 ps a pulse is not held
        on the extracted core (C1).
      - gating bench at 1.50 and 1.95 V, every corner, and the model bench at every corner.

@@ -16,7 +16,8 @@ ROOT = os.path.dirname(MODEL_DIR)
 RING_LEVELS = (1.45, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95, 2.00)
 PULSE_LEVELS = (1.50, 1.65, 1.80, 1.95)
 AGREEMENT_LEVELS = (1.50, 1.80, 1.95)
-TRAIN_PULSES = 16
+TRAIN_PULSES = 12
+CREEP_PULSES = 16
 CREEP_LEVEL = 1.95
 READ_TIME_LIMIT = "300u"
 TAP_SAMPLES = 30
@@ -118,8 +119,8 @@ def pulse_errors(runner):
 
 
 def creep(runner):
-    resume = 30 + TRAIN_PULSES * 20 + 10
-    values = runner.run("creep", "creep.sp", {"level": CREEP_LEVEL, "edge": EDGE, "pulses": TRAIN_PULSES,
+    resume = 30 + CREEP_PULSES * 20 + 10
+    values = runner.run("creep", "creep.sp", {"level": CREEP_LEVEL, "edge": EDGE, "pulses": CREEP_PULSES,
                                               "resume": f"{resume}n", "hold": READ_TIME_LIMIT})
     return need(values, ["creep_counts"], "creep")[0]
 

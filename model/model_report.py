@@ -85,7 +85,7 @@ def parameters_table(corners):
     for level in (1.50, 1.95):
         row(f"effective start phase at {level:.2f} V", [f"{c.ring.start_phase(level):.3f}" for c in corners.values()])
     for index, level in enumerate(bench.PULSE_LEVELS):
-        row(f"per-pulse error at {level:.2f} V, 16 pulses (ps)", [f"{c.pulse_errors_ps[index]:+.1f}" for c in corners.values()])
+        row(f"per-pulse error at {level:.2f} V, {bench.TRAIN_PULSES} pulses (ps)", [f"{c.pulse_errors_ps[index]:+.1f}" for c in corners.values()])
     row("hold creep over 300 us at 1.95 V (counts)", [f"{c.creep_counts:+.4f}" for c in corners.values()])
     for index, level in enumerate(bench.PULSE_LEVELS):
         row(f"stage timing sigma at {level:.2f} V, estimate (fs)", [f"{c.stage_sigmas_ps[index] * 1000:.0f}" for c in corners.values()])

@@ -117,7 +117,7 @@ The ring bench in the same run gives a start phase of 0.32 to 0.38 of a period o
 
 ## Read model
 
-The static read accuracy that the specification asks for is judged by the read model under `model/`. The model says a count is the ring's frequency at its rail times the time the ring runs, and its bench (`model/bench.py`, bench model) measures every parameter at the corner being signed off: f(V) and the start phase from short ring runs at eight levels, the per-pulse error with vring recovery from 16-pulse runs at the four tap levels, hold creep over the 300 us read-time limit, tap mean and sigma from 30 regulator copies that each draw their own mismatch, and jitter from .noise of one ring stage (an estimate). It then scans the rail from 1.50 to 1.95 V in 10 mV steps, reads it through the host's own conversion as one 64-cycle aperture and as 64 pulses of 4 ns, and prints the worst error over every combination of tap extremes and table counts. The same reads 40 C from the calibration temperature give the drift figure, and the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's count of one 1280 ns aperture in the same run. A run takes about 6 minutes a corner.
+The static read accuracy that the specification asks for is judged by the read model under `model/`. The model says a count is the ring's frequency at its rail times the time the ring runs, and its bench (`model/bench.py`, bench model) measures every parameter at the corner being signed off: f(V) and the start phase from short ring runs at eight levels, the per-pulse error with vring recovery from 12-pulse runs at the four tap levels, hold creep over the 300 us read-time limit, tap mean and sigma from 30 regulator copies that each draw their own mismatch, and jitter from .noise of one ring stage (an estimate). It then scans the rail from 1.50 to 1.95 V in 10 mV steps, reads it through the host's own conversion as one 64-cycle aperture and as 64 pulses of 4 ns, and prints the worst error over every combination of tap extremes and table counts. The same reads 40 C from the calibration temperature give the drift figure, and the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's count of one 1280 ns aperture in the same run. A run takes about 6 minutes a corner.
 
 The datasheet explains each term, and the model report under `doc/` gives every parameter and the static error with one term taken out at a time. One 64-cycle aperture reads within about 11 mV at every corner. The 64-pulse read has only 256 ns of ring time, so quantization and curvature alone cost about 12 mV, and the per-pulse error of the drawn ring core takes the worst read past 25 mV at ss_cold and ff_hot (design review case C1). The planted fault fault_circuit_model enters one resistor of the tap string at a tenth of its length, and the model's tap error (row model_tap_error, our own) catches it.
 
@@ -194,4 +194,8 @@ The worst setup path at the slow corner is bit 0's own toggle, Q_N to D of count
 
 ## Open items
 
-Every row that is not yet met and every part not yet built stands in `signoff/pending` with its reason and best figure, and CI prints that list after the sign-off runs. The parts not built are the Python model with its fault and the OpenROAD flow. The per-pulse aperture rows (20 ps at 1.50 V, 12 ps at 1.95 V, and the mismatch copy) are missed on the extracted core. Three recorded trims of the window start could not bring the corners together, because the phase gained in each hold comes from the capacitance of the stage outputs and differs by 80 to 100 ps between tt and ss_cold. The locked row on the same bench, at most 3 counts between 128 pulses and one window, is met at every sign-off corner, but `make crossings` found 3.38 counts at ff, -40 C, with both supplies low, which stands in the list too. Closing these needs far less capacitance on the stage outputs, or ring stages gated in their own supply path so that each stage output is itself the held node, and both mean a new ring core and layout. The design review and what covers each finding are in the design review document under `doc/`, the design failures met on the way are under `doc/failures/`, and the records of the crossings and of the start-phase sweep are under `doc/` too.
+Every row that is not met stands in `signoff/pending` with its reason and best figure, and CI prints that list after the sign-off runs. Every part of the specification is built.
+
+The per-pulse aperture rows (20 ps at 1.50 V, 12 ps at 1.95 V, and the mismatch copy) are missed on the extracted core. Three recorded trims of the window start could not bring the corners together, because the phase gained in each hold comes from the capacitance of the stage outputs and differs by 80 to 100 ps between tt and ss_cold. The same error takes the model's 64-pulse read past 25 mV at ss_cold and ff_hot, so static_read_error stands in the list too, while one 64-cycle aperture reads within about 11 mV. The locked row on the gating bench, at most 3 counts between 128 pulses and one window, is met at every sign-off corner, but `make crossings` found 3.38 counts at ff, -40 C, with both supplies low, which stands in the list. Closing these needs far less capacitance on the stage outputs, or ring stages gated in their own supply path so that each stage output is itself the held node, and both mean a new ring core and layout.
+
+The design review and what covers each finding are in the design review document under `doc/`, the design failures met on the way are under `doc/failures/`, and the records of the crossings, of the start-phase sweep and of the calibrations are under `doc/` too.

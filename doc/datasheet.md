@@ -187,13 +187,13 @@ Static read accuracy over the whole rail and every combination of tap errors is 
 | start phase | the same runs, less the count buffer's output delay, because an edge in flight when the ring stops is still counted |
 | tap error | 30 regulator copies at their operating point, each with its own mismatch draw from the kit's matching constants, loaded by the ring's mean current. The taps are set at their mean plus or minus 3 sigma in every combination of signs. |
 | table quantization | either whole count of a free-running ring over the 1280 ns window |
-| per-pulse error | a 16-pulse run against one window of the same length at 1.50, 1.65, 1.80 and 1.95 V, which holds the aperture error, the charge injection of the hold gates and vring's recovery between pulses |
+| per-pulse error | a 12-pulse run against one window of the same length at 1.50, 1.65, 1.80 and 1.95 V, which holds the aperture error, the charge injection of the hold gates and vring's recovery between pulses |
 | hold creep | the same train held for the 300 us read-time limit at 1.95 V |
 | jitter | an estimate from .noise of one ring stage at its switching point, accumulated over every stage transition of a read, at plus or minus 3 sigma |
 
 A read is the host's own conversion of the count that the model predicts, and the error is the read minus the rail. The model scans the rail from 1.50 to 1.95 V in 10 mV steps and takes each read both ways, as one 64-cycle aperture and as 64 pulses of 4 ns, and the worse of the two is the figure of row static_read_error. The same reads after a 40 C change of temperature since calibration, inside -40 to 125 C, give drift_read_error. For those the model repeats its ring runs at the new temperature and keeps the per-pulse error, creep and jitter of the calibration temperature. In the same run the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's counts of one 1280 ns aperture (row model_agreement).
 
-The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the runs behind this datasheet a single 64-cycle aperture reads within about 11 mV at every corner, but the 64-pulse read misses 25 mV at ss_cold and ff_hot. A 64-pulse read has only 256 ns of ring time, so one count is worth 15 to 25 mV, and quantization and table curvature alone cost about 12 mV. The per-pulse error of the drawn ring core (up to about +150 ps in the 16-pulse runs, design review case C1) adds about as much again. Without it the model's pulsed reads stay within about 19 mV.
+The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the runs behind this datasheet a single 64-cycle aperture reads within about 11 mV at every corner, but the 64-pulse read misses 25 mV at ss_cold and ff_hot. A 64-pulse read has only 256 ns of ring time, so one count is worth 15 to 25 mV, and quantization and table curvature alone cost about 12 mV. The per-pulse error of the drawn ring core (up to about +150 ps in the 12-pulse runs, design review case C1) adds about as much again. Without it the model's pulsed reads stay within about 19 mV.
 
 The model's tap sigma is 1.3 to 1.7 mV, against 1.5 to 2.2 mV in the taps rows, which run the regulator with the ring itself. The taps rows' means are 0.7 to 1.1 mV higher at 1.65 to 1.95 V, and 1.0 to 4.9 mV higher at 1.50 V, where their 400 ns after the regulator's start is shorter than its settling at ss_cold (446 ns). In calibration the first window opens 600 ns after the regulator starts. The model's tap term is therefore a little optimistic, by about a millivolt.
 
@@ -219,4 +219,4 @@ The ring core as drawn by `layout/ring_core.tcl`, pictured by `make layout-png` 
 
 ## Open items
 
-Every row that is not yet met and every part not yet built stands in the pending list (`signoff/pending`) with its reason and best figure, and CI prints it after the sign-off runs. The model, its planted fault, the OpenROAD flow and the calibration records are not built yet. The per-pulse aperture error is missed on the extracted ring core at 1.50 and 1.95 V and in the mismatch copy (design review, case C1), and the crossings outside the sign-off corners add two more entries, one of which is the 3-count row at ff, -40 C with both supplies low. A reset during the 1.95 V tap with an immediate release is also listed, because vring dips below the -0.1 V that holds for the other mode changes.
+Every row that is not met stands in the pending list (`signoff/pending`) with its reason and best figure, and CI prints it after the sign-off runs. Every part of the specification is built. The model's static read error misses 25 mV at ss_cold and ff_hot, because a 64-pulse read carries the per-pulse aperture error of the drawn ring core, which is missed at 1.50 and 1.95 V and in the mismatch copy (design review, case C1). Three recorded trims of the window start could not close it, and a new ring core with far less capacitance on its stage outputs is needed. The crossings outside the sign-off corners add two more entries, one of which is the 3-count row at ff, -40 C with both supplies low. A reset during the 1.95 V tap with an immediate release is also listed, because vring dips below the -0.1 V that holds for the other mode changes.
