@@ -14,6 +14,7 @@ MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(MODEL_DIR)
 
 RING_LEVELS = (1.45, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95, 2.00)
+DRIFT_LEVELS = (1.45, 1.60, 1.80, 1.95, 2.00)
 PULSE_LEVELS = (1.50, 1.65, 1.80, 1.95)
 AGREEMENT_LEVELS = (1.50, 1.80, 1.95)
 TRAIN_PULSES = 12
@@ -76,11 +77,11 @@ def need(values, keys, name):
     return [values[key] for key in keys]
 
 
-def ring_runs(runner, temperature=None, tag=""):
+def ring_runs(runner, temperature=None, tag="", levels=RING_LEVELS):
     """Short runs at every ring level. Each run's stop follows the period of the level below it."""
     periods, phases, rails, currents = [], [], [], []
     previous_ns = None
-    for level in RING_LEVELS:
+    for level in levels:
         stop_ns = 350 if previous_ns is None else 45 + 14 * previous_ns
         name = f"ring{tag}_{level:.2f}"
         values = runner.run(name, "ring.sp", {"level": level, "edge": EDGE, "stop": f"{stop_ns:.0f}n"},
@@ -95,7 +96,7 @@ def ring_runs(runner, temperature=None, tag=""):
         rails.append(rail)
         currents.append(current)
         previous_ns = period
-    return model.Ring(RING_LEVELS, periods, phases), rails, currents
+    return model.Ring(levels, periods, phases), rails, currents
 
 
 def window_counts(runner):
@@ -211,7 +212,8 @@ def main():
         creep_counts = creep(runner)
         stage_sigmas = stage_noise(runner, [ring.period_ns(level) for level in PULSE_LEVELS])
         tap_means, tap_sigmas = tap_statistics(runner, currents)
-        drift_rings = [ring_runs(runner, other, f"_{other:+.0f}C")[0] for other in drift_temperatures(temperature)]
+        drift_rings = [ring_runs(runner, other, f"_{other:+.0f}C", DRIFT_LEVELS)[0]
+                       for other in drift_temperatures(temperature)]
     except (RunFailed, ValueError, subprocess.TimeoutExpired) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1

@@ -19,6 +19,8 @@ vheld held held_train pwl(0 0 {resume+hold-edge/2} 0 {resume+hold+edge/2} {vccd}
 xnow now out_now vring_now level vdda vccd ring_preset ring_run model_ring
 xheld held out_held vring_held level vdda vccd ring_preset ring_run model_ring
 
+.option klu
+
 .control
 set num_threads=1
 save v(vccd) v(out_now) v(out_held)

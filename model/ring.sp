@@ -13,6 +13,8 @@ rrun run_source ring_run 200
 vwindow window_source 0 pwl(0 0 {30n-edge/2} 0 {30n+edge/2} {vccd})
 xring window_source out vring level vdda vccd ring_preset ring_run model_ring
 
+.option klu
+
 .control
 set num_threads=1
 save v(vccd) v(out) v(vring) v(xring.xcore.enable) v(xring.xbuffer.schmitt) i(vlevel)

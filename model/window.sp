@@ -14,6 +14,8 @@ vwindow window_source 0 pwl(0 0 {30n-edge/2} 0 {30n+edge/2} {vccd}
 + {30n+window-edge/2} {vccd} {30n+window+edge/2} 0)
 xring window_source out vring level vdda vccd ring_preset ring_run model_ring
 
+.option klu
+
 .control
 set num_threads=1
 save v(vccd) v(out)

@@ -191,7 +191,7 @@ Static read accuracy over the whole rail and every combination of tap errors is 
 | hold creep | the same train held for the 300 us read-time limit at 1.95 V |
 | jitter | an estimate from .noise of one ring stage at its switching point, accumulated over every stage transition of a read, at plus or minus 3 sigma |
 
-A read is the host's own conversion of the count that the model predicts, and the error is the read minus the rail. The model scans the rail from 1.50 to 1.95 V in 10 mV steps and takes each read both ways, as one 64-cycle aperture and as 64 pulses of 4 ns, and the worse of the two is the figure of row static_read_error. The same reads after a 40 C change of temperature since calibration, inside -40 to 125 C, give drift_read_error. For those the model repeats its ring runs at the new temperature and keeps the per-pulse error, creep and jitter of the calibration temperature. In the same run the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's counts of one 1280 ns aperture (row model_agreement).
+A read is the host's own conversion of the count that the model predicts, and the error is the read minus the rail. The model scans the rail from 1.50 to 1.95 V in 10 mV steps and takes each read both ways, as one 64-cycle aperture and as 64 pulses of 4 ns, and the worse of the two is the figure of row static_read_error. The same reads after a 40 C change of temperature since calibration, inside -40 to 125 C, give drift_read_error. For those the model repeats its ring runs at the new temperature, at five of the eight levels, and keeps the per-pulse error, creep and jitter of the calibration temperature. In the same run the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's counts of one 1280 ns aperture (row model_agreement).
 
 The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the runs behind this datasheet a single 64-cycle aperture reads within about 11 mV at every corner, but the 64-pulse read misses 25 mV at ss_cold and ff_hot. A 64-pulse read has only 256 ns of ring time, so one count is worth 15 to 25 mV, and quantization and table curvature alone cost about 12 mV. The per-pulse error of the drawn ring core (up to about +150 ps in the 12-pulse runs, design review case C1) adds about as much again. Without it the model's pulsed reads stay within about 19 mV.
 
