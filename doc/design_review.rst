@@ -128,7 +128,7 @@ Every one of them held for the plan.
        budget, a 64-pulse read with 10 us gaps gains a count, about 16 mV at ff_hot.
      - erodes the static budget
      - The time from count_clear to reading count is limited to 300 us, which the static
-       budget sets (README, section Static read budget). For a 64-aperture read this allows apertures up
+       budget sets (the static budget of the first layout review, since replaced by the read model). For a 64-aperture read this allows apertures up
        to 4.6 us apart. The model adds the creep of one 300 us hold, from its own run at
        1.95 V, to every read.
      - creep bench at ff_hot (hold_creep_gap, hold_creep_read), and the model bench at every
@@ -153,7 +153,7 @@ Every one of them held for the plan.
        at 1.50, 1.65, 1.80 and 1.95 V, and prints the worse. The 13 ps a pulse is not held
        on the extracted core (C1).
      - gating bench at 1.50 and 1.95 V, every corner, and the model bench at every corner.
-       The pulsed read misses 25 mV at ss_cold and ff_hot, and static_read_error stands in
+       The pulsed read misses 25 mV at every corner, and static_read_error stands in
        the pending list.
    * - S4
      - The aperture was armed at its first low after cal_done. A pulse train already
@@ -272,7 +272,7 @@ Review of the plan for the drawn core, the model and the flow
        count, curvature, a 20 ps aperture error, jitter and hold creep at 1/64 count a gap add
        up to about 31 mV against 25 mV.
      - static read error found only in the model
-     - The static budget (README, section Static read budget) sets the per-pulse limit at
+     - The static budget (the static budget of the first layout review, since replaced by the read model) sets the per-pulse limit at
        12 ps at 1.95 V and 20 ps at 1.50 V, and the read time at 300 us.
      - gating rows at both levels, creep rows at ff_hot, and the model bench's static error
        at every corner, which the model report under doc/ splits term by term.

@@ -77,7 +77,7 @@ Calibration starts when rst_n is released and needs no action from the host. The
 | cal_done rises | 173 | 365 |
 | cal_done, at most, after rst_n rises | 3.48 us | 7.32 us |
 
-In the clean-clone sign-off of 40d2d05 the cal16 bench gave cal_done 3.48 us after the release at every corner (row calibration_time_16, extracted ring core and count buffer, other blocks schematic, logic in d_cosim), and the droop bench gave 7.32 us with the 64-cycle window at tt. The stored counts can be read at any time after cal_done through table_select and table_count.
+In the clean-clone sign-off of 9da996f the cal16 bench gave cal_done 3.48 us after the release at every corner (row calibration_time_16, extracted ring core and count buffer, other blocks schematic, logic in d_cosim), and the droop bench gave 7.32 us with the 64-cycle window at tt. The stored counts can be read at any time after cal_done through table_select and table_count.
 
 ## Reading the rail
 
@@ -89,9 +89,9 @@ A read goes as follows:
 4. With aperture low, read count.
 5. Turn the count into volts on the host (`host/elast_host.py`, read_voltage).
 
-The table counts a free-running ring over the whole window, while a read starts from the preset phase and its first counted edge comes a fraction p of a period after the ring starts. A ring time T then counts T/P - p + 1/2 on average (P is the ring period), so the host adds p - 1/2 to the count before scaling it. The ring bench in the clean-clone sign-off of 40d2d05 gave p from 0.32 to 0.38 over every corner, rail level and temperature end (extracted ring core and count buffer), and the host uses 0.34. The corrected count is scaled to the calibration window and the table is inverted by monotone cubic interpolation of the tap voltage (scaled by vref/1.2) against ln(count). Beyond 1.50 and 1.95 V the host extends the curve by straight lines.
+The table counts a free-running ring over the whole window, while a read starts from the preset phase and its first counted edge comes a fraction p of a period after the ring starts. A ring time T then counts T/P - p + 1/2 on average (P is the ring period), so the host adds p - 1/2 to the count before scaling it. The ring bench in the clean-clone sign-off of 9da996f gave p from 0.32 to 0.38 over every corner, rail level and temperature end (extracted ring core and count buffer), and the host uses 0.34. The corrected count is scaled to the calibration window and the table is inverted by monotone cubic interpolation of the tap voltage (scaled by vref/1.2) against ln(count). Beyond 1.50 and 1.95 V the host extends the curve by straight lines.
 
-As an example we take the 0 ns droop read of the droop bench at tt in the clean-clone sign-off of 40d2d05 (extracted ring core and count buffer, other blocks schematic, logic in d_cosim). The 64-cycle table holds 144, 198, 250 and 301 counts for 1.50, 1.65, 1.80 and 1.95 V, vref is 1.200 V, and 64 apertures of 4 ns counted 48.
+As an example we take the 0 ns droop read of the droop bench at tt in the clean-clone sign-off of 9da996f (extracted ring core and count buffer, other blocks schematic, logic in d_cosim). The 64-cycle table holds 144, 198, 250 and 301 counts for 1.50, 1.65, 1.80 and 1.95 V, vref is 1.200 V, and 64 apertures of 4 ns counted 48.
 
 1. The corrected count is 48 + 0.34 - 0.5 = 47.84.
 2. Scaled to the window it is 47.84 x (64 x 20 ns) / (64 x 4 ns) = 239.2.
@@ -107,7 +107,7 @@ read_voltage(48, [144, 198, 250, 301], window_cycles=64, pulses=64, pulse_ns=4.0
 
 ### Read time
 
-count must be read within 300 us of the count_clear that started the read, because the held phase creeps with leakage while the ring waits between apertures. At ff_hot the creep bench gave 0.092 count over one 300 us hold and -0.00006 count over a 10 us gap (rows hold_creep_read and hold_creep_gap, clean-clone sign-off of 40d2d05, extracted ring core and count buffer). A 64-aperture read therefore allows apertures up to about 4.6 us apart. A slower PWM must read fewer apertures or accept more creep, which grows linearly with the time.
+count must be read within 300 us of the count_clear that started the read, because the held phase creeps with leakage while the ring waits between apertures. At ff_hot the creep bench gave 0.092 count over one 300 us hold and -0.00006 count over a 10 us gap (rows hold_creep_read and hold_creep_gap, clean-clone sign-off of 9da996f, extracted ring core and count buffer). A 64-aperture read therefore allows apertures up to about 4.6 us apart. A slower PWM must read fewer apertures or accept more creep, which grows linearly with the time.
 
 ## Pin rules
 
@@ -123,16 +123,16 @@ count must be read within 300 us of the count_clear that started the read, becau
 
 The table is written by `doc/tables.py` from a sign-off run, one row for each row of the specification and of our own, whether met, missed or not yet measured. The Source column says what was simulated. The table that signoff writes labels every figure of the models configuration "on the schematic", but the cell netlists of the run show that every bench which lists the ring core and count buffer simulated them extracted (capacitance only), so the column is taken from those netlists. Rows marked open stand in the pending list with their reason.
 
-<!-- Generated by doc/tables.py from the clean-clone sign-off of 40d2d05. Edit the script, not this table. -->
+<!-- Generated by doc/tables.py from the clean-clone sign-off of 9da996f. Edit the script, not this table. -->
 
-Figures from the clean-clone sign-off of 40d2d05, the worst over every corner and sample of a row.
+Figures from the clean-clone sign-off of 9da996f, the worst over every corner and sample of a row.
 
 | Parameter | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Static read error after same-corner calibration, 64-cycle window, taps at mean + 3 sigma (model) | at most 25 mV |  |  | not measured, open (`elast:spec:static_read_error` in the pending list) | model |
-| Static read error, stretch goal (model) | at most 15 mV |  |  | not measured, stretch | model |
-| Read error after a 40 C change since calibration, stretch goal (model) | at most 30 mV |  |  | not measured, stretch | model |
-| Model 64-cycle counts at 1.50, 1.80 and 1.95 V against the ring core's (extracted once drawn) | at most 1 % |  |  | not measured, open (`elast:spec:model_agreement` in the pending list) | model |
+| Static read error after same-corner calibration, 64-cycle window, taps at mean + 3 sigma (model) | at most 25 mV | 28.47 mV | ff_hot | missed, open (`elast:spec:static_read_error` in the pending list) | model |
+| Static read error, stretch goal (model) | at most 15 mV | 28.47 mV | ff_hot | missed, stretch | model |
+| Read error after a 40 C change since calibration, stretch goal (model) | at most 30 mV | 62.25 mV | ff_hot | missed, stretch | model |
+| Model 64-cycle counts at 1.50, 1.80 and 1.95 V against the ring core's (extracted once drawn) | at most 1 % | 0.5562 % | ss_cold | met | model |
 | 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference (ring core, extracted once drawn) | at most 3 counts | 1.478 counts | ss_cold | met | extracted ring core and count buffer |
 | Ring frequency with its rail at 1.95 V, at both ends of the temperature range | at most 500 MHz | 294.9 MHz | ff_hot, -40 C | met | extracted ring core and count buffer |
 | 1.50 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +9.799 mV | ss_cold, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
@@ -152,12 +152,12 @@ Figures from the clean-clone sign-off of 40d2d05, the worst over every corner an
 | Triangular droop read, 15 ns delay | within ±30 mV | -2.271 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
 | Self-checking logic bench around the behavioural ring model: failed checks | at most 0 checks | 0 checks | no corner | met | RTL |
 | Reset test in Icarus: outputs unknown after reset | at most 0 outputs | 0 outputs | no corner | met | RTL |
-| Stock OpenROAD flow: detailed-route violations | at most 0 violations |  |  | not measured, open (`elast:spec:flow_route` in the pending list) | flow |
-| Stock OpenROAD flow: antenna violations | at most 0 violations |  |  | not measured, open (`elast:spec:flow_antenna` in the pending list) | flow |
-| Worst setup slack at the slow corner with a 5% derate | at least 0 ns |  |  | not measured, open (`elast:spec:setup_slack_slow` in the pending list) | flow |
-| Worst hold slack at the slow corner with a 5% derate | at least 0 ns |  |  | not measured, open (`elast:spec:hold_slack_slow` in the pending list) | flow |
-| Worst setup slack at the fast corner with a 5% derate | at least 0 ns |  |  | not measured, open (`elast:spec:setup_slack_fast` in the pending list) | flow |
-| Worst hold slack at the fast corner with a 5% derate | at least 0 ns |  |  | not measured, open (`elast:spec:hold_slack_fast` in the pending list) | flow |
+| Stock OpenROAD flow: detailed-route violations | at most 0 violations | 0 violations | no corner | met | flow |
+| Stock OpenROAD flow: antenna violations | at most 0 violations | 0 violations | no corner | met | flow |
+| Worst setup slack at the slow corner with a 5% derate | at least 0 ns | 0.866 ns | no corner | met | flow |
+| Worst hold slack at the slow corner with a 5% derate | at least 0 ns | 0.381 ns | no corner | met | flow |
+| Worst setup slack at the fast corner with a 5% derate | at least 0 ns | 1.653 ns | no corner | met | flow |
+| Worst hold slack at the fast corner with a 5% derate | at least 0 ns | 0.189 ns | no corner | met | flow |
 | Current through the vmon pin, either way, with vdda, vccd or vmon held at 0 through 10 ohm and the others at their maximum | at most 10 uA | 0.02567 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
 | Current through the vdda pin, either way, while vdda is held at 0 through 10 ohm with vccd and vmon at their maximum | at most 10 uA | 0.001624 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
 | Level shifters whose output is high while vccd is held at 0 through 10 ohm with vdda and vmon at their maximum | at most 0 shifters | 0 shifters | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
@@ -173,6 +173,7 @@ Figures from the clean-clone sign-off of 40d2d05, the worst over every corner an
 | Per-pulse aperture error, pin to ring with vring recovery, vring 1.50 V: 128 pulses of 4 ns against one 512 ns window | within ±20 ps | +79.35 ps | tt, level 1.5 | missed, open (`elast:spec:gating_pulse_error_1v50` in the pending list) | extracted ring core and count buffer |
 | Per-pulse aperture error, pin to ring with vring recovery, vring 1.95 V: 128 pulses of 4 ns against one 512 ns window | within ±12 ps | -56.32 ps | ss_cold | missed, open (`elast:spec:gating_pulse_error_1v95` in the pending list) | extracted ring core and count buffer |
 | Per-pulse aperture error with device mismatch: 32 pulses of 4 ns against one 128 ns window at vring 1.50 V, 3 fixed-seed samples | within ±20 ps | +86.8 ps | tt, sample 2 | missed, open (`elast:spec:gating_pulse_error_mismatch` in the pending list) | extracted ring core and count buffer |
+| Tap error in the model, worst tap at its mean plus or minus 3 sigma over 30 regulator copies at the operating point (model) | at most 12 mV | 5.33 mV | ss_cold | met | model |
 | 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference, extracted ring core | at most 3 counts | 1.48 counts | ss_cold | met | extracted ring core and count buffer |
 
 <!-- End of generated table -->
@@ -193,7 +194,7 @@ Static read accuracy over the whole rail and every combination of tap errors is 
 
 A read is the host's own conversion of the count that the model predicts, and the error is the read minus the rail. The model scans the rail from 1.50 to 1.95 V in 10 mV steps and takes each read both ways, as one 64-cycle aperture and as 64 pulses of 4 ns, and the worse of the two is the figure of row static_read_error. The same reads after a 40 C change of temperature since calibration, inside -40 to 125 C, give drift_read_error. For those the model repeats its ring runs at the new temperature, at five of the eight levels, and keeps the per-pulse error, creep and jitter of the calibration temperature. In the same run the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's counts of one 1280 ns aperture (row model_agreement).
 
-The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the runs behind this datasheet a single 64-cycle aperture reads within about 11 mV at every corner, but the 64-pulse read misses 25 mV at ss_cold and ff_hot. A 64-pulse read has only 256 ns of ring time, so one count is worth 15 to 25 mV, and quantization and table curvature alone cost about 12 mV. The per-pulse error of the drawn ring core (up to about +150 ps in the 12-pulse runs, design review case C1) adds about as much again. Without it the model's pulsed reads stay within about 19 mV.
+The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the runs behind this datasheet a single 64-cycle aperture reads within about 11 mV at every corner, but the 64-pulse read misses 25 mV at every corner (26.9 mV at tt, 26.0 mV at ss_cold and 28.5 mV at ff_hot, clean-clone sign-off of 9da996f). A 64-pulse read has only 256 ns of ring time, so one count is worth 15 to 25 mV, and quantization and table curvature alone cost about 12 mV. The per-pulse error of the drawn ring core (up to +154 ps in the 12-pulse runs, design review case C1) adds about as much again. Without it the model's pulsed reads stay within about 19 mV.
 
 The model's tap sigma is 1.3 to 1.7 mV, against 1.5 to 2.2 mV in the taps rows, which run the regulator with the ring itself. The taps rows' means are 0.7 to 1.1 mV higher at 1.65 to 1.95 V, and 1.0 to 4.9 mV higher at 1.50 V, where their 400 ns after the regulator's start is shorter than its settling at ss_cold (446 ns). In calibration the first window opens 600 ns after the regulator starts. The model's tap term is therefore a little optimistic, by about a millivolt.
 
@@ -201,7 +202,7 @@ The model's tap sigma is 1.3 to 1.7 mV, against 1.5 to 2.2 mV in the taps rows, 
 
 `make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record is under `doc/` and names the commit and command that made it (extracted ring core and count buffer, other blocks schematic, logic in d_cosim). In that record the one-aperture reads are within 5.5 mV at every corner. The pulsed reads are within 13.7 mV at tt and ss_cold, and reach +28.0 mV at ff_hot (1.90 V).
 
-The model report puts the model's nominal counts (taps at their means, read at once, no jitter) beside the record's counts. Over the 30 rail values of the record the one-aperture counts agree within 3 counts of 98 to 330 (0.96 % at most, the model higher, at the top of the rail), and the pulsed counts within one count of 20 to 66. The record is one sample of each read, while the model's static error is the worst over tap mismatch, either table count and every fraction of a count. The record's errors lie inside the model's at every corner (ff_hot pulsed, +28.0 mV against the model's 30.1 mV).
+The model report puts the model's nominal counts (taps at their means, read at once, no jitter) beside the record's counts. Over the 30 rail values of the record the one-aperture counts agree within 3 counts of 98 to 330 (0.96 % at most, the model higher, at the top of the rail), and the pulsed counts within one count of 20 to 66. The record is one sample of each read, while the model's static error is the worst over tap mismatch, either table count and every fraction of a count. The record's errors lie inside the model's at every corner (ff_hot pulsed, +28.0 mV against the model's 28.5 mV).
 
 ## Plots
 
@@ -209,9 +210,15 @@ The model report puts the model's nominal counts (taps at their means, read at o
 
 ![Droop reads against the rail's mean](droop_reads.png)
 
-The four droop reads of the droop bench at tt (64 apertures of 4 ns at delays of 0, 5, 10 and 15 ns into the 20 ns triangle from 1.80 to 1.65 V), against the rail's mean over the aperture, with the ±30 mV band of the specification. Counts are turned into volts as above. The picture was drawn by `doc/plots.py` from the droop bench's run.log in the clean-clone sign-off of 40d2d05 (extracted ring core and count buffer, other blocks schematic, logic in d_cosim).
+The four droop reads of the droop bench at tt (64 apertures of 4 ns at delays of 0, 5, 10 and 15 ns into the 20 ns triangle from 1.80 to 1.65 V), against the rail's mean over the aperture, with the ±30 mV band of the specification. Counts are turned into volts as above. The picture was drawn by `doc/plots.py` from the droop bench's run.log in the clean-clone sign-off of 9da996f (extracted ring core and count buffer, other blocks schematic, logic in d_cosim).
 
-The count in a 64-cycle window against vring with the four table points, and the model's read error from 1.50 to 1.95 V for one aperture and for 64 pulses, will be drawn at tt, ss_cold and ff_hot from the model bench's files (frequency.csv, table.csv and read_error.csv) once the model bench exists. They are not drawn yet.
+![Count against vring](count_vs_vring.png)
+
+The count of a 64-cycle window against vring at tt, ss_cold and ff_hot, as the model's f(V) times 1280 ns, with the four table points of a calibration at the taps' nominal voltages. Drawn by `doc/plots.py` from the model bench's frequency.csv and table.csv in the clean-clone sign-off of 9da996f (model, from ring runs on the extracted ring core and count buffer).
+
+![Model read error](model_read_error.png)
+
+The model's worst read error from 1.50 to 1.95 V at each corner, for one 64-cycle aperture and for 64 pulses of 4 ns, with the ±25 mV limit. Drawn from the model bench's read_error.csv in the same run (model).
 
 ![Ring core layout](ring_core_layout.png)
 
@@ -219,4 +226,4 @@ The ring core as drawn by `layout/ring_core.tcl`, pictured by `make layout-png` 
 
 ## Open items
 
-Every row that is not met stands in the pending list (`signoff/pending`) with its reason and best figure, and CI prints it after the sign-off runs. Every part of the specification is built. The model's static read error misses 25 mV at ss_cold and ff_hot, because a 64-pulse read carries the per-pulse aperture error of the drawn ring core, which is missed at 1.50 and 1.95 V and in the mismatch copy (design review, case C1). Three recorded trims of the window start could not close it, and a new ring core with far less capacitance on its stage outputs is needed. The crossings outside the sign-off corners add two more entries, one of which is the 3-count row at ff, -40 C with both supplies low. A reset during the 1.95 V tap with an immediate release is also listed, because vring dips below the -0.1 V that holds for the other mode changes.
+Every row that is not met stands in the pending list (`signoff/pending`) with its reason and best figure, and CI prints it after the sign-off runs. Every part of the specification is built. The model's static read error misses 25 mV at every corner, because a 64-pulse read carries the per-pulse aperture error of the drawn ring core, which is missed at 1.50 and 1.95 V and in the mismatch copy (design review, case C1). Three recorded trims of the window start could not close it, and a new ring core with far less capacitance on its stage outputs is needed. The crossings outside the sign-off corners add two more entries, one of which is the 3-count row at ff, -40 C with both supplies low. A reset during the 1.95 V tap with an immediate release is also listed, because vring dips below the -0.1 V that holds for the other mode changes.
