@@ -196,7 +196,7 @@ A read is the host's own conversion of the count that the model predicts, and th
 
 The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the runs behind this datasheet a single 64-cycle aperture reads within about 11 mV at every corner, but the 64-pulse read misses 25 mV at every corner (26.9 mV at tt, 26.0 mV at ss_cold and 28.5 mV at ff_hot, clean-clone sign-off of 9da996f). A 64-pulse read has only 256 ns of ring time, so one count is worth 15 to 25 mV, and quantization and table curvature alone cost about 12 mV. The per-pulse error of the drawn ring core (up to +154 ps in the 12-pulse runs, design review case C1) adds about as much again. Without it the model's pulsed reads stay within about 19 mV.
 
-The model's tap sigma is 1.3 to 1.7 mV, against 1.5 to 2.2 mV in the taps rows, which run the regulator with the ring itself. The taps rows' means are 0.7 to 1.1 mV higher at 1.65 to 1.95 V, and 1.0 to 4.9 mV higher at 1.50 V, where their 400 ns after the regulator's start is shorter than its settling at ss_cold (446 ns). In calibration the first window opens 600 ns after the regulator starts. The model's tap term is therefore a little optimistic, by about a millivolt.
+The model's tap sigma is 1.3 to 1.7 mV, against 1.5 to 2.2 mV in the taps rows, which run the regulator with the ring itself. The taps rows' means are 0.1 to 1.3 mV higher at 1.65 to 1.95 V, and 1.1 to 5.2 mV higher at 1.50 V, where their 400 ns after the regulator's start is shorter than its settling at ss_cold (446 ns). In calibration the first window opens 600 ns after the regulator starts. The model's tap term is therefore a little optimistic, by about a millivolt.
 
 ## Calibration records
 
