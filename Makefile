@@ -20,12 +20,20 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means the rest is on the pending list.
-# The configurations run side by side, because the models configuration leaves most cores idle while
-# its faults rerun the model bench. Each log is printed whole once both have ended.
+# The configurations run side by side and share the cores, one ngspice or flow thread a run, so
+# that no more runs are started at once than the machine has cores. ring_core has three gating
+# runs and takes a quarter of them; elast takes the rest. Each log is printed whole once both have ended.
+CORES ?= $(shell nproc)
+JOBS_ring_core := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+JOBS_elast := $(shell echo $$(( $(CORES) - $(JOBS_ring_core) > 0 ? $(CORES) - $(JOBS_ring_core) : 1 )))
+
 signoff: build
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); \
+	  case $$name in ring_core) jobs=$(JOBS_ring_core);; *) jobs=$(JOBS_elast);; esac; \
+	  echo "signoff run $$config -j $$jobs"; \
+	  $(SIGNOFF) run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \

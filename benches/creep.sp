@@ -1,4 +1,5 @@
 ELAST hold creep: 16 apertures of 4 ns at 20 ns, 1 us and 10 us spacing, and a 300 us hold
+.include ../spice/ring_readout.spice
 
 * Every ring counts 16 apertures and resumes for 15 ns, 1 us after its last one, except the
 * hold ring, which waits 300 us. Against the 20 ns ring, each differs only by its longer holds.
@@ -15,8 +16,14 @@ rpath_b vdda path_b_gate 200
 rarmed vccd meas_armed 200
 rcal_run 0 cal_run 200
 raperture aperture_source aperture 100
-xcore vmon vcal vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate tap ring_core
-xbuffer tap out vring vccd 0 count_buffer
+xring vmon vcal vring vdda vccd 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate
++ out phase0 phase1 phase2 phase3 phase4 ring_readout
+* host bus on the phase pins
+cbus_phase0 phase0 0 100f
+cbus_phase1 phase1 0 100f
+cbus_phase2 phase2 0 100f
+cbus_phase3 phase3 0 100f
+cbus_phase4 phase4 0 100f
 xgate out vccd 0 0 vccd vccd gclk sky130_fd_sc_hd__dlclkp_1
 xtoggle gclk toggle_n vccd 0 0 vccd vccd toggle toggle_n sky130_fd_sc_hd__dfrbp_1
 .ends creep_case

@@ -1,5 +1,6 @@
 ELAST late_vdda bench: vdda arrives after reset release, 16-cycle calibration, static 1.70 V read
 .include ../spice/regulator.spice
+.include ../spice/ring_readout.spice
 .include ../spice/elast.spice
 .include logic_cosim.spice
 .include elast_chip.spice
@@ -56,7 +57,15 @@ xchip vdda vccd 0 vmon vref ibias clk rst_n short_window aperture count_clear
 + table_select1 table_select0 cal_done
 + count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + table_count11 table_count10 table_count9 table_count8 table_count7 table_count6
-+ table_count5 table_count4 table_count3 table_count2 table_count1 table_count0 vring vcal elast_chip
++ table_count5 table_count4 table_count3 table_count2 table_count1 table_count0 vring vcal
++ phase4 phase3 phase2 phase1 phase0 elast_chip
+
+* host bus on the phase pins
+cbus_phase4 phase4 0 100f
+cbus_phase3 phase3 0 100f
+cbus_phase2 phase2 0 100f
+cbus_phase1 phase1 0 100f
+cbus_phase0 phase0 0 100f
 
 * Whole-circuit runs are long, so they take a looser reltol, KLU and device bypass.
 .option reltol=3e-3 klu bypass=1

@@ -1,4 +1,5 @@
 ELAST loop bench: regulator loop gain, start-up, restart from the 1.95 V tap and tap-step settling, peak vring
+.include ../spice/ring_readout.spice
 .include ../spice/regulator.spice
 
 * acmode = 1 holds every control at its loop-gain level (enabled, 1.95 V tap, ring halted).
@@ -60,8 +61,14 @@ iprobe 0 fb_amp dc 0 ac 0
 
 * ring on vcal through path B with the count buffer and clock gate; vring_meter measures the ring's current
 vring_meter vcal vcal_ring 0
-xring vmon vcal_ring vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate ring_tap ring_core
-xbuffer ring_tap ring_clock vring vccd 0 count_buffer
+xring vmon vcal_ring vring vdda vccd 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate
++ ring_clock phase0 phase1 phase2 phase3 phase4 ring_readout
+* host bus on the phase pins
+cbus_phase0 phase0 0 100f
+cbus_phase1 phase1 0 100f
+cbus_phase2 phase2 0 100f
+cbus_phase3 phase3 0 100f
+cbus_phase4 phase4 0 100f
 xwindow ring_clock window_open 0 0 vccd vccd gated_clock sky130_fd_sc_hd__dlclkp_1
 rwindow_open vccd window_open 50
 cwire_ring_clock ring_clock 0 5f

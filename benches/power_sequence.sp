@@ -1,5 +1,6 @@
 ELAST power_sequence bench: each supply held at 0 while the others are at their maximum
 .include ../spice/regulator.spice
+.include ../spice/ring_readout.spice
 .include ../spice/elast.spice
 
 * Cases, one run each (code):
@@ -48,9 +49,14 @@ rtap3 low_source tap_en3 50
 * the analog IP with its count buffer, clock gate and bit 0
 xanalog vdda vccd 0 vmon vref ibias aperture cal_run meas_armed ring_preset ring_run
 + path_a_en path_b_en reg_en tap_en0 tap_en1 tap_en2 tap_en3 window count_reset_b count_q0 vring vcal
-+ rst_n logic_rst_n elast
++ rst_n logic_rst_n phase0 phase1 phase2 phase3 phase4 elast
 rrst high_source rst_n 50
 cwire_count_q0 count_q0 0 20f
+cbus_phase0 phase0 0 100f
+cbus_phase1 phase1 0 100f
+cbus_phase2 phase2 0 100f
+cbus_phase3 phase3 0 100f
+cbus_phase4 phase4 0 100f
 cwire_logic_rst_n logic_rst_n 0 20f
 
 .control

@@ -1,4 +1,5 @@
 ELAST ring frequency at the count buffer output, vring from vmon through path A
+.include ../spice/ring_readout.spice
 
 * One ring per rail level, each with its own source, counter load and bench drivers
 .subckt ring_case vmon_level out vring vdda vccd ring_preset ring_run cal_run
@@ -8,8 +9,14 @@ rpath_a vdda path_a_on 200
 rpath_b vdda path_b_gate 200
 rarmed 0 meas_armed 200
 raperture 0 aperture 200
-xcore vmon vcal vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate tap ring_core
-xbuffer tap out vring vccd 0 count_buffer
+xring vmon vcal vring vdda vccd 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate
++ out phase0 phase1 phase2 phase3 phase4 ring_readout
+* host bus on the phase pins
+cbus_phase0 phase0 0 100f
+cbus_phase1 phase1 0 100f
+cbus_phase2 phase2 0 100f
+cbus_phase3 phase3 0 100f
+cbus_phase4 phase4 0 100f
 xgate out vccd 0 0 vccd vccd gclk sky130_fd_sc_hd__dlclkp_1
 xtoggle gclk toggle_n vccd 0 0 vccd vccd toggle toggle_n sky130_fd_sc_hd__dfrbp_1
 .ends ring_case
@@ -41,7 +48,7 @@ x195 level195 out195 vring195 vdda vccd ring_preset ring_run cal_run ring_case
 .control
 set num_threads=1
 save v(vccd) v(out150) v(out165) v(out180) v(out195) v(vring150) v(vring165) v(vring180) v(vring195) i(vmon195) i(vmon180)
-+ v(x150.xcore.enable) v(x165.xcore.enable) v(x180.xcore.enable) v(x195.xcore.enable)
++ v(x150.xring.xcore.enable) v(x165.xring.xcore.enable) v(x180.xring.xcore.enable) v(x195.xring.xcore.enable)
 tran 20p 130n
 let logic_rail = -1
 meas tran logic_rail find v(vccd) at=1n
@@ -100,7 +107,7 @@ let rail = -1
 let enable_rise = -1
 meas tran rail find v(vring150) at=19n
 let enable_half = rail / 2
-meas tran enable_rise when v(x150.xcore.enable)=$&enable_half rise=1 td=19n
+meas tran enable_rise when v(x150.xring.xcore.enable)=$&enable_half rise=1 td=19n
 let previous = enable_rise
 if (rail < 1) | (enable_rise < 19n)
   echo "error: enable did not rise at level 150"
@@ -168,7 +175,7 @@ let rail = -1
 let enable_rise = -1
 meas tran rail find v(vring165) at=19n
 let enable_half = rail / 2
-meas tran enable_rise when v(x165.xcore.enable)=$&enable_half rise=1 td=19n
+meas tran enable_rise when v(x165.xring.xcore.enable)=$&enable_half rise=1 td=19n
 let previous = enable_rise
 if (rail < 1) | (enable_rise < 19n)
   echo "error: enable did not rise at level 165"
@@ -236,7 +243,7 @@ let rail = -1
 let enable_rise = -1
 meas tran rail find v(vring180) at=19n
 let enable_half = rail / 2
-meas tran enable_rise when v(x180.xcore.enable)=$&enable_half rise=1 td=19n
+meas tran enable_rise when v(x180.xring.xcore.enable)=$&enable_half rise=1 td=19n
 let previous = enable_rise
 if (rail < 1) | (enable_rise < 19n)
   echo "error: enable did not rise at level 180"
@@ -304,7 +311,7 @@ let rail = -1
 let enable_rise = -1
 meas tran rail find v(vring195) at=19n
 let enable_half = rail / 2
-meas tran enable_rise when v(x195.xcore.enable)=$&enable_half rise=1 td=19n
+meas tran enable_rise when v(x195.xring.xcore.enable)=$&enable_half rise=1 td=19n
 let previous = enable_rise
 if (rail < 1) | (enable_rise < 19n)
   echo "error: enable did not rise at level 195"

@@ -1,4 +1,5 @@
 ELAST taps bench: calibration rail error at each tap, ring running from vcal
+.include ../spice/ring_readout.spice
 .include ../spice/regulator.spice
 
 * supplies and references
@@ -45,10 +46,16 @@ xshift_tap3 sel3_in tap3 tap3_off vccd vdda 0 level_shifter
 
 * regulator and the ring on vcal through path B
 xregulator vcal vref ibias reg_on reg_off tap0 tap1 tap2 tap3 vdda 0 regulator
-xring vmon vcal vring vdda 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate ring_tap ring_core
+xring vmon vcal vring vdda vccd 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate
++ ring_clock phase0 phase1 phase2 phase3 phase4 ring_readout
+* host bus on the phase pins
+cbus_phase0 phase0 0 100f
+cbus_phase1 phase1 0 100f
+cbus_phase2 phase2 0 100f
+cbus_phase3 phase3 0 100f
+cbus_phase4 phase4 0 100f
 
-* count buffer and the clock gate it drives in the IP, gate held open
-xbuffer ring_tap ring_clock vring vccd 0 count_buffer
+* the clock gate that the tap buffer drives in the IP, held open
 xwindow ring_clock window_open 0 0 vccd vccd gated_clock sky130_fd_sc_hd__dlclkp_1
 rwindow_open vccd window_open 50
 cwire_ring_clock ring_clock 0 5f

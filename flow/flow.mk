@@ -5,9 +5,9 @@ FLOW_RESULTS := $(FLOW_BUILD)/results/sky130hd/elast_flow/base
 FLOW_SOURCES := flow/elast_flow.sv flow/config.mk flow/constraint.sdc flow/keep_kit_cells.tcl flow/post_cts.tcl $(LOGIC_RTL)
 OPENROAD ?= openroad
 
-# Two threads, so the flow can run in CI beside the transistor benches
+# One thread, so the flow takes one of CI's cores like any other run
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
-    WORK_HOME=$(abspath $(FLOW_BUILD)) ELAST_ROOT=$(CURDIR) NUM_CORES=2
+    WORK_HOME=$(abspath $(FLOW_BUILD)) ELAST_ROOT=$(CURDIR) NUM_CORES=1
 
 .PHONY: flow flow-sta flow-bench
 

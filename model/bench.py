@@ -50,6 +50,7 @@ class Runner:
         lines = [title] + ([f".option seed={seed}"] if seed is not None else []) + [
                  f".include {self.header}", f".include {self.netlist}",
                  f".include {os.path.join(ROOT, 'spice', 'regulator.spice')}",
+                 f".include {os.path.join(ROOT, 'spice', 'ring_readout.spice')}",
                  f".include {os.path.join(MODEL_DIR, 'cases.spice')}"]
         if temperature is not None:
             lines.append(f".temp {temperature}")

@@ -17,7 +17,7 @@ xring window_source out vring level vdda vccd ring_preset ring_run model_ring
 
 .control
 set num_threads=1
-save v(vccd) v(out) v(vring) v(xring.xcore.enable) v(xring.xbuffer.schmitt) i(vlevel)
+save v(vccd) v(out) v(vring) v(xring.xring.xcore.enable) v(xring.xring.xbuffer3.schmitt) i(vlevel)
 tran 10p $&stop 0 100p
 let ok = 1
 let logic_rail = -1
@@ -27,7 +27,7 @@ let ring_half = -1
 meas tran ring_half find v(vring) at=29n
 let ring_half = ring_half / 2
 let enable_rise = -1
-meas tran enable_rise when v(xring.xcore.enable)=$&ring_half rise=1 td=29n
+meas tran enable_rise when v(xring.xring.xcore.enable)=$&ring_half rise=1 td=29n
 if (logic_rail < 1) | (ring_half < 0.5) | (enable_rise < 29n)
   echo "error: no rails or no enable"
   let ok = 0
@@ -49,7 +49,7 @@ end
 * The counter takes an edge once the count buffer's Schmitt stage has flipped, even if the ring
 * stops before the edge reaches the output, so the model needs the delay from there to the output.
 let commit = -1
-meas tran commit when v(xring.xbuffer.schmitt)=$&ring_half rise=3 td=29n
+meas tran commit when v(xring.xring.xbuffer3.schmitt)=$&ring_half rise=3 td=29n
 if (commit < edge_2) | (commit > edge_3)
   echo "error: count buffer Schmitt stage not found before edge 3"
   let ok = 0

@@ -1,7 +1,7 @@
 * elast: analog IP with its logic-side ports
 .subckt elast vdda vccd vss vmon vref ibias aperture cal_run meas_armed ring_preset ring_run
 + path_a_en path_b_en reg_en tap_en0 tap_en1 tap_en2 tap_en3 window count_reset_b count_q0 vring vcal
-+ rst_n logic_rst_n
++ rst_n logic_rst_n phase0 phase1 phase2 phase3 phase4
 
 * level shifters, vccd to vdda
 xshift_path_a path_a_en path_a_on path_a_off vccd vdda vss level_shifter
@@ -15,9 +15,9 @@ xshift_tap3 tap_en3 tap3 tap3_off vccd vdda vss level_shifter
 * calibration rail
 xregulator vcal vref ibias reg_on reg_off tap0 tap1 tap2 tap3 vdda vss regulator
 
-* ring and count buffer
-xring vmon vcal vring vdda vss aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate tap ring_core
-xbuffer tap ring_clock vring vccd vss count_buffer
+* ring and its count buffers
+xring vmon vcal vring vdda vccd vss aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate
++ ring_clock phase0 phase1 phase2 phase3 phase4 ring_readout
 
 * calibration window gate and counter bit 0, kit cells
 xwindow ring_clock window vss vss vccd vccd gated_clock sky130_fd_sc_hd__dlclkp_1

@@ -1,6 +1,7 @@
 * ELAST ring core: gated ring oscillator with hold gates, enable gate and rail paths
 
-.subckt ring_core vmon vcal vring vdda vss aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate tap
+.subckt ring_core vmon vcal vring vdda vss aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate
++ hold0 hold1 hold2 tap hold4
 
 * Enable gate on vring
 * enable = (meas_armed and aperture) or cal_run or ring_preset, built as two NAND levels so that
@@ -61,17 +62,6 @@ xh3_n tap enable out2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xh3_p tap enable_b out2 vring sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xh0_p
 xh4_n hold4 enable out3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xh0_n
 xh4_p hold4 enable_b out3 vring sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xh0_p
-
-* Dummy loads
-* tap is a held node and feeds the count buffer, so the other held nodes carry the same gate load.
-xd0_n vss hold0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two buffer input NMOS
-xd0_p vring hold0 vring vring sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two buffer input PMOS
-xd1_n vss hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd0_n
-xd1_p vring hold1 vring vring sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd0_p
-xd2_n vss hold2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd0_n
-xd2_p vring hold2 vring vring sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd0_p
-xd4_n vss hold4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd0_n
-xd4_p vring hold4 vring vring sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd0_p
 
 * Rail paths
 * Each path is an anti-series pair with its well on the common source. Both paths are identical,
