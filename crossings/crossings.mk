@@ -7,7 +7,7 @@ CROSSING_CORNERS := ss_hot,ff_cold_low,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := ring gating threshold loop power_sequence cal16
 CROSSINGS_JOBS ?= 8
 
-.PHONY: crossings phase-sweep
+.PHONY: crossings phase-sweep pulse-sweep
 
 # Each run's log is kept, so a bench that fails to run shows in the record too.
 crossings: build
@@ -33,3 +33,13 @@ phase-sweep: build
 	$(SIGNOFF) sim signoff/elast.toml gating --corner ff_hot --at temp=-40 --at level=1.95 --at lead=$(PHASE_LEADS) \
 	  -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/phase_sweep > $(CROSSINGS_OUT)/phase_sweep.log 2>&1 || true
 	$(PYTHON) crossings/report.py "Start-phase sweep" phase-sweep $(CROSSINGS_OUT) phase_sweep > doc/phase_sweep.md
+
+# Per-pulse error at every 50 mV of the rail at the sign-off corners. The error is not smooth in
+# the rail, so the rows' two levels alone do not show it.
+SWEEP_LEVELS := 1.50,1.55,1.60,1.65,1.70,1.75,1.80,1.85,1.90,1.95
+
+pulse-sweep: build
+	mkdir -p $(CROSSINGS_OUT)
+	$(SIGNOFF) sim signoff/elast.toml gating --corner tt,ss_cold,ff_hot --at level=$(SWEEP_LEVELS) \
+	  -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/pulse_sweep > $(CROSSINGS_OUT)/pulse_sweep.log 2>&1 || true
+	$(PYTHON) crossings/report.py "Per-pulse error over the rail" pulse-sweep $(CROSSINGS_OUT) pulse_sweep > doc/pulse_sweep.md

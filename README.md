@@ -32,6 +32,7 @@ make test    # unit tests, then signoff run on every configuration in signoff/, 
 ```
 make crossings             # each block's shortest bench where the specification's ranges cross (about 40 min on 8 cores)
 make phase-sweep           # gating at ff, -40 C, 1.95 V with the pulsed run's start phase at eight values
+make pulse-sweep           # gating at every 50 mV from 1.50 to 1.95 V at tt, ss_cold and ff_hot (about 25 min on 8 cores)
 make calibration-records   # full 64-cycle calibrations and static reads on transistors at every corner (about 20 min)
 ```
 
@@ -42,12 +43,13 @@ After a sign-off run, `make tables RUN="clean-clone sign-off of 1234abc"` writes
 | Block | File | Contents |
 |---|---|---|
 | ring_core | spice/ring_core.spice, layout/ring_core.tcl | NAND and four inverters with a hold gate before every stage, enable gate, ring reset, rail paths A and B, path A driver on max(vdda, vmon), vring clamp while both paths are off, vring decoupling |
-| count_buffer | spice/count_buffer.spice, layout/count_buffer.tcl | Schmitt input on vring, output at vccd swing |
+| count_buffer | spice/count_buffer.spice, layout/count_buffer.tcl | Schmitt input on vring, clock output and phase output at vccd swing |
+| ring_readout | spice/ring_readout.spice | ring_core with a count buffer on each of its five held nodes |
 | level_shifter | spice/level_shifter.spice | vccd to vdda, off by default while vccd is absent |
 | ota | spice/ota.spice | two-stage Miller OTA, g5v0d10v5 PMOS pair |
 | tap_string | spice/tap_string.spice | res_high_po_2p85 string and four tap switches |
 | regulator | spice/regulator.spice | soft start, OTA, pass device with replica park, string, vcal decoupling |
-| elast | spice/elast.spice | the analog IP with the clock gate and counter bit 0 (kit cells), and the vdda-present detector that holds the logic in reset |
+| elast | spice/elast.spice | the analog IP: ring_readout, regulator, level shifters, the clock gate and counter bit 0 (kit cells), and the vdda-present detector that holds the logic in reset |
 | elast_logic | rtl/ | sequencer, counter bits 11 to 1, table (see rtl/README.md) |
 | host reader | host/elast_host.py | count to volts through the calibration table |
 | read model | model/ | the model, its bench and its report |

@@ -43,6 +43,7 @@ The analog part is the subcircuit elast (`spice/elast.spice`) and the logic is e
 | count[11:0] | output | vccd | counter, valid while the ring is halted |
 | table_count[11:0] | output | vccd | stored calibration count chosen by table_select |
 | cal_done | output | vccd | the table is valid and measurement mode has started |
+| phase[4:0] | output | vccd | held ring state, one count buffer on each held node (hold0, hold1, hold2, tap, hold4), valid while the ring is halted |
 | vring | analog output | | ring rail, brought out for test (the testbenches only probe it) |
 | vcal | analog output | | calibration rail, brought out for test (the testbenches only probe it) |
 
