@@ -15,7 +15,8 @@ set columns {
     {xsn2 0.42 xsp2 0.42 {sn schmitt} {sp schmitt} 0.5}
     {xsn3 0.42 xsp3 0.42 {vring sn} {sp vss} 1.8}
     {xrn 0.84 xrp 1.26 {vss restore} {vccd restore} 0.5}
-    {xon 0.84 xop 1.68 {vss out} {vccd out} 0}
+    {xon 0.84 xop 1.68 {vss out} {vccd out} 0.5}
+    {xpn 0.84 xpp 1.68 {vss phase} {vccd phase} 0}
 }
 set x 0
 foreach column $columns {
@@ -38,7 +39,7 @@ set split [expr {[lindex [dict get $dev(xsp3) outer] 2] + 0.9}]
 line metal1 0.5 -1.6 $vss_y $right $vss_y
 line metal1 0.5 -1.6 $top_y [expr {$split - 0.3}] $top_y
 line metal1 0.5 [expr {$split + 0.3}] $top_y $right $top_y
-foreach {first last} {xsp1 xsp3 xrp xop} {
+foreach {first last} {xsp1 xsp3 xrp xpp} {
     lassign [dict get $dev($first) well] x1 y1
     lassign [dict get $dev($last) well] - - x2 y2
     rect nwell $x1 $y1 $x2 [expr {$top_y + 0.4}]
@@ -46,7 +47,7 @@ foreach {first last} {xsp1 xsp3 xrp xop} {
 
 # Tap ties, rail drops, and a via on every source or drain that is not on a rail
 foreach name [array names dev] {
-    set is_n [regexp {^x(sn|rn|on)} $name]
+    set is_n [regexp {^x(sn|rn|on|pn)} $name]
     lassign [dict get $dev($name) outer] x1
     if {$is_n} {
         set rail $vss_y
@@ -67,7 +68,7 @@ proc gate_x {name} {
 }
 
 # Gate links across the channel
-foreach {n p} {xsn1 xsp1 xsn2 xsp2 xsn3 xsp3 xrn xrp xon xop} {
+foreach {n p} {xsn1 xsp1 xsn2 xsp2 xsn3 xsp3 xrn xrp xon xop xpn xpp} {
     set x [gate_x $n]
     line metal1 0.23 $x [lindex [dict get $dev($n) gates] 0 1] $x [lindex [dict get $dev($p) gates] 0 1]
 }
@@ -96,13 +97,13 @@ foreach {net y x rail} [list vring 1.0 -0.6 $top_y vss 2.3 -1.2 $vss_y] {
     line metal2 0.2 $x $y $x $rail
     via1 $x $rail
 }
-foreach net {schmitt restore out} {
+foreach net {schmitt restore out phase} {
     lassign $pin($net) a b
     line metal2 0.2 [lindex $a 0] [lindex $a 1] [lindex $b 0] [lindex $b 1]
 }
 
 # A drain reaches the next gates on third metal, and drops to first metal between columns
-foreach {net y after first last} {schmitt 1.65 xsn3 xsn3 xrn restore 1.0 xrn xon xon} {
+foreach {net y after first last} {schmitt 1.65 xsn3 xsn3 xrn restore 1.0 xrn xon xpn} {
     set x [lindex $pin($net) 0 0]
     set jog [expr {[gate_x $after] + 1.1}]
     via2 $x $y
@@ -116,9 +117,10 @@ line metal1 0.23 [gate_x xsn1] 1.65 [gate_x xsn2] 1.65
 # Ports
 pin_label in metal1 [gate_x xsn1] 1.65 1
 pin_label out metal2 [lindex $pin(out) 0 0] 1.6 2
-pin_label vring metal1 0 $top_y 3
-pin_label vccd metal1 $right $top_y 4
-pin_label vss metal1 0 $vss_y 5
+pin_label phase metal2 [lindex $pin(phase) 0 0] 1.6 3
+pin_label vring metal1 0 $top_y 4
+pin_label vccd metal1 $right $top_y 5
+pin_label vss metal1 0 $vss_y 6
 
 write_cell count_buffer
 quit -noprompt

@@ -17,7 +17,7 @@ array set width {
     xmd_n1 0.42  xmd_n2 0.42  xmd_p1 1     xmd_p2 1
     xen_n1 2.1   xen_n2 2.1   xen_p1 1.03  xen_p2 2
     xdr_n1 3     xdr_n2 2     xdr_n3 1.5   xdr_p1 6     xdr_p2 6     xdr_p3 3
-    xh_n 0.42    xh_p 0.42    xd_n 0.84    xd_p 0.84
+    xh_n 0.42    xh_p 0.42
     xs_n 0.5     xs_p 1       xs_na 1      xs_nb 1      xs_pa 1      xs_pb 1
     xmax1 2      xmax2 2      xga_p 4      xga_n 2      xcl_a 5      xcl_b 5
     path 10      decap 22
@@ -41,7 +41,7 @@ proc is_n {name} {
 }
 
 proc region {name} {
-    return [expr {[regexp {^x[hds]\d} $name] ? "ring" : "logic"}]
+    return [expr {[regexp {^x[hs]\d} $name] ? "ring" : "logic"}]
 }
 
 proc row_device {name} {
@@ -53,7 +53,7 @@ proc row_device {name} {
         set l [expr {[string match xs* $name] ? $stage_length : $gate_length}]
     }
     set side [expr {[is_n $name] != [string match xh* $name] ? "top" : "bottom"}]
-    return [device_info $model $width([regsub {^(x[hds])\d} $name {\1}]) $l 1 $side]
+    return [device_info $model $width([regsub {^(x[hs])\d} $name {\1}]) $l 1 $side]
 }
 
 # Columns left to right, each NMOS and PMOS with its source and drain nets
@@ -73,13 +73,6 @@ set held {hold0 hold1 hold2 tap hold4}
 foreach stage {0 1 2 3 4} {
     set hold_nets [list out[expr {($stage + 4) % 5}] [lindex $held $stage]]
     lappend columns [list xh${stage}_n $hold_nets xh${stage}_p $hold_nets]
-
-    # The tap stage's load is the count buffer, and an empty column keeps its place
-    if {$stage == 3} {
-        lappend columns {}
-    } else {
-        lappend columns [list xd${stage}_n {vss vss} xd${stage}_p {vring vring}]
-    }
     if {$stage == 0} {
         lappend columns {xs0_na {out0 nand_stack} xs0_pa {out0 vring}} {xs0_nb {nand_stack vss} xs0_pb {vring out0}}
     } else {
@@ -94,9 +87,6 @@ foreach column $columns {
     set span [tcl::mathfunc::max {*}[lmap name [list $n $p] {
         expr {$name eq {} ? 0 : [box_width [dict get [row_device $name] outer]]}
     }]]
-    if {$column eq {}} {
-        set span [box_width [dict get [row_device xd0_n] outer]]
-    }
     set centre [expr {$x + $span / 2.0}]
     foreach name [list $n $p] name_nets [list $n_nets $p_nets] y [list 0 $channel] edge {top bottom} {
         if {$name ne {}} {
@@ -215,7 +205,7 @@ track mode_n metal3 1.3 xen_n2
 track enable_mid metal3 2.0 xdr_n1
 track enable_pre metal3 0.6 xdr_n2
 
-# Ring: each held node on first metal from its hold gates to the stage and dummy gates,
+# Ring: each held node on first metal from its hold gates to the stage gates,
 # each stage output on second metal to the next hold gates
 foreach stage {0 1 2 3 4} {
     set x1 [lindex [pins [lindex $held $stage] n] 0 0]
@@ -460,7 +450,9 @@ pin_label ring_preset metal1 [lindex [gate_of xmd_n2] 0] $channel_mid 9
 pin_label ring_run metal1 [lindex [gate_of xs0_nb] 0] $channel_mid 10
 pin_label path_a_on metal3 [lindex $thick_pin(gate_path_a_on) 0 0] $gate_y 11
 pin_label path_b_gate metal3 $inner_b $gate_y 12
-pin_label tap metal1 [lindex [gate_of xs3_n] 0] 0.7 13
+foreach net $held stage {0 1 2 3 4} index {13 14 15 16 17} {
+    pin_label $net metal1 [lindex [gate_of [expr {$stage == 0 ? "xs0_na" : "xs${stage}_n"}]] 0] 0.7 $index
+}
 
 write_cell ring_core
 quit -noprompt
