@@ -66,6 +66,7 @@ save v(vdda_in) v(vdda) v(vccd) v(vmon) v(vref) v(cal_done) v(rst_n) v(aperture)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 + v(table_count11) v(table_count10) v(table_count9) v(table_count8) v(table_count7) v(table_count6)
 + v(table_count5) v(table_count4) v(table_count3) v(table_count2) v(table_count1) v(table_count0)
++ v(phase0) v(phase1) v(phase2) v(phase3) v(phase4)
 let stop = reset_start + 100n
 tran 100p $&stop
 
@@ -186,7 +187,7 @@ if measured
 end
 
 * count, read while the ring is halted, then the calibration table
-benches/read_bus.ctl count $&read_end static_count
+benches/read_bus.ctl count $&read_end static_count static
 foreach slot 0 1 2 3
   let sample_at = table_start + $slot * 20n
   benches/read_bus.ctl table_count $&sample_at table$slot

@@ -93,6 +93,7 @@ save v(vdda) v(vccd) v(vmon) v(vref) v(cal_done) v(aperture) v(vring) v(vcal)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 + v(table_count11) v(table_count10) v(table_count9) v(table_count8) v(table_count7) v(table_count6)
 + v(table_count5) v(table_count4) v(table_count3) v(table_count2) v(table_count1) v(table_count0)
++ v(phase0) v(phase1) v(phase2) v(phase3) v(phase4)
 let stop = table_start + 70n
 tran 100p $&stop 0 200p
 
@@ -133,7 +134,7 @@ foreach level $levels
   let window_sample = window_start + window_train
   let index = index + 1
 
-  benches/read_bus.ctl count $&pulsed_end pulsed_{$level}_count
+  benches/read_bus.ctl count $&pulsed_end pulsed_{$level}_count pulsed_{$level}
   let reference = -1
   meas tran reference avg v(vmon) from=$&pulsed_start to=$&pulsed_end
   if reference < 1
@@ -142,7 +143,7 @@ foreach level $levels
     echo "pulsed_{$level}_ref_v = $&reference"
   end
 
-  benches/read_bus.ctl count $&window_sample window_{$level}_count
+  benches/read_bus.ctl count $&window_sample window_{$level}_count window_{$level}
   let reference = -1
   meas tran reference avg v(vmon) from=$&window_start to=$&window_end
   if reference < 1

@@ -81,6 +81,7 @@ save v(vdda) v(vccd) v(vmon) v(vref) v(cal_done) v(aperture) v(vring) v(vcal)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 + v(table_count11) v(table_count10) v(table_count9) v(table_count8) v(table_count7) v(table_count6)
 + v(table_count5) v(table_count4) v(table_count3) v(table_count2) v(table_count1) v(table_count0)
++ v(phase0) v(phase1) v(phase2) v(phase3) v(phase4)
 let stop = table_start + 70n
 tran 100p $&stop 0 200p
 
@@ -111,7 +112,7 @@ foreach name $reads
   let index = index + 1
   set start = $starts[$&index]
   let sample_at = {$start} + train
-  benches/read_bus.ctl count $&sample_at {$name}_count
+  benches/read_bus.ctl count $&sample_at {$name}_count {$name}
 end
 
 * calibration table, one entry per table_select slot

@@ -58,6 +58,10 @@ xpulsed pulsed_source out_pulsed vdda vccd ring_preset ring_run vring_pulsed gat
 .control
 set num_threads=1
 save v(vccd) v(out_continuous) v(out_pulsed) v(vring_continuous) v(vring_pulsed)
++ v(xpulsed.phase0) v(xpulsed.phase1) v(xpulsed.phase2) v(xpulsed.phase3) v(xpulsed.phase4)
++ v(xcontinuous.phase0) v(xcontinuous.phase1) v(xcontinuous.phase2) v(xcontinuous.phase3) v(xcontinuous.phase4)
++ v(xpulsed.xring.xcore.enable) v(xcontinuous.xring.xcore.enable)
++ v(xpulsed.xring.xbuffer3.schmitt) v(xcontinuous.xring.xbuffer3.schmitt)
 * Step size is left to a tight truncation-error control, with at most 100 ps in the gaps.
 * A fixed 20 ps step read the per-pulse error 15 ps low at 1.50 V, tt.
 tran 10p 2650n 0 100p
@@ -108,6 +112,57 @@ if ok
   echo "signed_difference = $&difference"
   echo "count_difference = $&count_difference"
   echo "pulse_error_ps = $&pulse_error_ps"
+end
+
+* Phase pins of the pulsed ring late in every gap, and of both rings before resuming
+* A pin away from either rail prints as its fraction of vccd, which the post step cannot place.
+let hold = 0
+while hold < 128
+  let read_at = 49n + hold * 20n
+  foreach pin 0 1 2 3 4
+    let pin_level = -1
+    meas tran pin_level find v(xpulsed.phase{$pin}) at=$&read_at
+    let pin_fraction = pin_level / logic_rail
+    if (pin_fraction gt 0.8) | (pin_fraction lt 0.2)
+      let pin_fraction = pin_fraction gt 0.5
+    end
+    echo "hold{$&hold}_phase{$pin} = $&pin_fraction"
+  end
+  let hold = hold + 1
+end
+let read_at = resume - 1n
+foreach ring pulsed continuous
+  foreach pin 0 1 2 3 4
+    let pin_level = -1
+    meas tran pin_level find v(x{$ring}.phase{$pin}) at=$&read_at
+    let pin_fraction = pin_level / logic_rail
+    if (pin_fraction gt 0.8) | (pin_fraction lt 0.2)
+      let pin_fraction = pin_fraction gt 0.5
+    end
+    echo "end_{$ring}_phase{$pin} = $&pin_fraction"
+  end
+end
+
+* Fraction of a cycle each ring had left, from its own enable rising on resume to the tap
+* buffer's Schmitt output, which flips as the tap crosses the trip point that the held code reads
+foreach ring pulsed continuous
+  let ring_rail = -1
+  let ring_enable = -1
+  meas tran ring_rail find v(vring_{$ring}) at=$&resume
+  let node_half = ring_rail / 2
+  meas tran ring_enable when v(x{$ring}.xring.xcore.enable)=$&node_half rise=1 td=$&resume
+  let edge_ring = -1
+  let edge_ring_2 = -1
+  meas tran edge_ring when v(x{$ring}.xring.xbuffer3.schmitt)=$&node_half rise=1 td=$&resume
+  meas tran edge_ring_2 when v(x{$ring}.xring.xbuffer3.schmitt)=$&node_half rise=2 td=$&resume
+  if (ring_enable > resume) & (edge_ring > ring_enable) & (edge_ring_2 > edge_ring)
+    let cycles_ring = cycles_{$ring}
+    let resume_fraction = (edge_ring - ring_enable) / (edge_ring_2 - edge_ring)
+    echo "resume_count_{$ring} = $&cycles_ring"
+    echo "resume_fraction_{$ring} = $&resume_fraction"
+  else
+    echo "error: $ring ring did not resume from its enable"
+  end
 end
 .endc
 

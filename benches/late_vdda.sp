@@ -76,6 +76,7 @@ save v(vdda) v(vccd) v(vmon) v(vref) v(cal_done) v(rst_n) v(xchip.window) v(xchi
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 + v(table_count11) v(table_count10) v(table_count9) v(table_count8) v(table_count7) v(table_count6)
 + v(table_count5) v(table_count4) v(table_count3) v(table_count2) v(table_count1) v(table_count0)
++ v(phase0) v(phase1) v(phase2) v(phase3) v(phase4)
 tran 100p $&stop
 
 let vccd_v = 12345
@@ -123,6 +124,18 @@ else
     end
   end
   echo "static_count = $&total"
+
+  * phase pins at the same time
+  * A pin away from either rail prints as its fraction of vccd, which the host refuses.
+  foreach pin 0 1 2 3 4
+    let level = -1
+    meas tran level find v(phase$pin) at=$&count_at
+    let pin_fraction = level / vccd_v
+    if (pin_fraction gt 0.8) | (pin_fraction lt 0.2)
+      let pin_fraction = pin_fraction gt 0.5
+    end
+    echo "static_phase$pin = $&pin_fraction"
+  end
 
   * calibration table, one entry per table_select slot
   let index = 0

@@ -49,6 +49,14 @@ x195 level195 out195 vring195 vdda vccd ring_preset ring_run cal_run ring_case
 set num_threads=1
 save v(vccd) v(out150) v(out165) v(out180) v(out195) v(vring150) v(vring165) v(vring180) v(vring195) i(vmon195) i(vmon180)
 + v(x150.xring.xcore.enable) v(x165.xring.xcore.enable) v(x180.xring.xcore.enable) v(x195.xring.xcore.enable)
++ v(x150.phase0) v(x150.phase1) v(x150.phase2) v(x150.phase3) v(x150.phase4)
++ v(x165.phase0) v(x165.phase1) v(x165.phase2) v(x165.phase3) v(x165.phase4)
++ v(x180.phase0) v(x180.phase1) v(x180.phase2) v(x180.phase3) v(x180.phase4)
++ v(x195.phase0) v(x195.phase1) v(x195.phase2) v(x195.phase3) v(x195.phase4)
++ v(x150.xring.xbuffer0.schmitt) v(x150.xring.xbuffer1.schmitt) v(x150.xring.xbuffer2.schmitt) v(x150.xring.xbuffer3.schmitt) v(x150.xring.xbuffer4.schmitt)
++ v(x165.xring.xbuffer0.schmitt) v(x165.xring.xbuffer1.schmitt) v(x165.xring.xbuffer2.schmitt) v(x165.xring.xbuffer3.schmitt) v(x165.xring.xbuffer4.schmitt)
++ v(x180.xring.xbuffer0.schmitt) v(x180.xring.xbuffer1.schmitt) v(x180.xring.xbuffer2.schmitt) v(x180.xring.xbuffer3.schmitt) v(x180.xring.xbuffer4.schmitt)
++ v(x195.xring.xbuffer0.schmitt) v(x195.xring.xbuffer1.schmitt) v(x195.xring.xbuffer2.schmitt) v(x195.xring.xbuffer3.schmitt) v(x195.xring.xbuffer4.schmitt)
 tran 20p 130n
 let logic_rail = -1
 meas tran logic_rail find v(vccd) at=1n
@@ -373,6 +381,73 @@ end
 let previous = edge_time
 if enable_rise > 19n
   echo "start_enable_195 = $&enable_rise"
+end
+
+* Phase pins: the preset code before the start, then every pin's first eight rises and falls
+* The host's phase step sorts these edges into the ten states and their shares of a period.
+foreach level 150 165 180 195
+  foreach pin 0 1 2 3 4
+    let pin_level = -1
+    meas tran pin_level find v(x{$level}.phase{$pin}) at=19n
+    if (pin_level > 0.8 * logic_rail) | (pin_level < 0.2 * logic_rail)
+      let preset_bit = pin_level gt half
+      echo "preset_phase{$pin}_{$level} = $&preset_bit"
+    else
+      echo "error: phase pin $pin at level $level is not at a logic level before the start"
+      let ok = 0
+    end
+    let edge_index = 1
+    while edge_index <= 8
+      let edge_time = -1
+      meas tran edge_time when v(x{$level}.phase{$pin})=$&half rise=$&edge_index td=19n
+      if edge_time > 19n
+        echo "phase{$pin}_rise{$&edge_index}_{$level} = $&edge_time"
+      else
+        echo "error: phase pin $pin rise $&edge_index missing at level $level"
+        let ok = 0
+      end
+      let edge_time = -1
+      meas tran edge_time when v(x{$level}.phase{$pin})=$&half fall=$&edge_index td=19n
+      if edge_time > 19n
+        echo "phase{$pin}_fall{$&edge_index}_{$level} = $&edge_time"
+      else
+        echo "error: phase pin $pin fall $&edge_index missing at level $level"
+        let ok = 0
+      end
+      let edge_index = edge_index + 1
+    end
+  end
+end
+
+* The same edges at each buffer's Schmitt output, which flips as its held node crosses the trip
+* point. The held code says which trip points were crossed, so the state shares and the start
+* offset are timed here, ahead of the phase pins' output stages (0.1 of a period at 1.95 V).
+foreach level 150 165 180 195
+  let node_half = -1
+  meas tran node_half find v(vring{$level}) at=60n
+  let node_half = node_half / 2
+  foreach pin 0 1 2 3 4
+    let edge_index = 1
+    while edge_index <= 8
+      let edge_time = -1
+      meas tran edge_time when v(x{$level}.xring.xbuffer{$pin}.schmitt)=$&node_half rise=$&edge_index td=19n
+      if edge_time > 19n
+        echo "schmitt{$pin}_rise{$&edge_index}_{$level} = $&edge_time"
+      else
+        echo "error: Schmitt output $pin rise $&edge_index missing at level $level"
+        let ok = 0
+      end
+      let edge_time = -1
+      meas tran edge_time when v(x{$level}.xring.xbuffer{$pin}.schmitt)=$&node_half fall=$&edge_index td=19n
+      if edge_time > 19n
+        echo "schmitt{$pin}_fall{$&edge_index}_{$level} = $&edge_time"
+      else
+        echo "error: Schmitt output $pin fall $&edge_index missing at level $level"
+        let ok = 0
+      end
+      let edge_index = edge_index + 1
+    end
+  end
 end
 .endc
 

@@ -72,7 +72,7 @@ def droop_points(log_path):
     table = [values[f"table{index}"] for index in range(4)]
     points = []
     for delay in DROOP_DELAYS_NS:
-        read = elast_host.read_voltage(values[f"droop{delay}_count"], table, WINDOW_CYCLES,
+        read = elast_host.read_voltage(elast_host.read_cycles(values, f"droop{delay}"), table, WINDOW_CYCLES,
                                        DROOP_PULSES, DROOP_PULSE_NS, values["vref_v"])
         points.append((delay, values[f"droop{delay}_ref_v"], read))
     return points

@@ -7,9 +7,34 @@ import sys
 TAP_VOLTS = (1.50, 1.65, 1.80, 1.95)
 CLOCK_NS = 20.0
 
-# Fraction of a ring period from enable to the first counted edge. The ring bench gives 0.32 to
-# 0.37 over every corner, level and both temperature ends.
+# Fraction of a ring period from enable to the first counted edge, for whole-count reads. The ring
+# bench gives 0.32 to 0.37 over every corner, level and both temperature ends.
 START_PHASE = 0.34
+
+# Held ring states as read at the phase pins (phase0 to phase4), in the direction of rotation.
+# State 0 begins with the counted edge (phase3 rising), and the ring preset leaves state 7.
+STATE_CODES = (
+    (0, 1, 0, 1, 1),
+    (0, 1, 0, 1, 0),
+    (1, 1, 0, 1, 0),
+    (1, 0, 0, 1, 0),
+    (1, 0, 1, 1, 0),
+    (1, 0, 1, 0, 0),
+    (1, 0, 1, 0, 1),
+    (0, 0, 1, 0, 1),
+    (0, 1, 1, 0, 1),
+    (0, 1, 0, 0, 1),
+)
+PRESET_STATE = 7
+COUNTED_PIN = 3
+
+# State shares of a period and the start offset from the preset state to the first counted edge,
+# timed at the count buffers' Schmitt outputs. Means of vring 1.50, 1.65, 1.80 and 1.95 V from the
+# ring bench at tt and 27 C on the schematic (signoff sim with --at temp=27), in the commit that
+# brought them in. No level's state middle lay more than 0.007 of a period from these, and the
+# offset ran from 0.299 to 0.323.
+STATE_WEIGHTS = (0.1081, 0.0958, 0.1246, 0.0834, 0.1087, 0.0838, 0.1286, 0.0744, 0.1087, 0.0839)
+START_OFFSET = 0.3113
 
 
 def pchip_slopes(x, y):
@@ -46,20 +71,107 @@ def pchip(x, y, point):
     return h00 * y[k] + h10 * width * slopes[k] + h01 * y[k + 1] + h11 * width * slopes[k + 1]
 
 
-def read_voltage(count, table, window_cycles, pulses, pulse_ns, vref=1.2, start_phase=START_PHASE):
-    """Rail voltage of a read of `pulses` apertures of `pulse_ns`, against a table taken over `window_cycles` clocks.
+def _pin_code(code):
+    try:
+        bits = tuple(code)
+    except TypeError:
+        raise ValueError(f"phase code {code!r} is not five pin levels") from None
+    if len(bits) != 5 or any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"phase code {code!r} is not five pin levels of 0 or 1")
+    return tuple(int(bit) for bit in bits)
 
-    A read starts from the preset phase, so its first counted edge comes `start_phase` of a period in,
-    and a ring time T counts T/P - start_phase + 1/2 on average. The table is free-running and unbiased.
+
+def _placed_codes():
+    """Codes read with two adjacent stages out of order, each with its place k + 0.5.
+
+    Between states k - 1 and k + 1 two pins switch in turn. When the later one reads as switched
+    and the earlier one does not, the code has three equal neighbour pairs. We place it where the
+    later pin switches, between k and k + 1, because the leading node sets when the ring moves on.
     """
-    if len(table) != len(TAP_VOLTS) or min(table) <= 0 or count < 0:
-        raise ValueError(f"unusable table {table} or count {count}")
+    placed = {}
+    for k in range(10):
+        before, after = STATE_CODES[k - 1], STATE_CODES[(k + 1) % 10]
+        middle = STATE_CODES[k]
+        first = next(pin for pin in range(5) if before[pin] != middle[pin])
+        code = list(after)
+        code[first] = before[first]
+        placed[tuple(code)] = k + 0.5
+    return placed
+
+
+_STATES = {code: float(k) for k, code in enumerate(STATE_CODES)}
+_PLACED = _placed_codes()
+
+
+def state_of(code):
+    """State index k of a phase code, or k + 0.5 for a placed out-of-order code. Any other code raises."""
+    bits = _pin_code(code)
+    if bits in _STATES:
+        return _STATES[bits]
+    if bits in _PLACED:
+        return _PLACED[bits]
+    raise ValueError(f"phase code {''.join(map(str, bits))} is no ring state")
+
+
+def _check_weights(weights, start_offset):
+    if len(weights) != 10 or min(weights) <= 0 or abs(sum(weights) - 1) > 1e-3:
+        raise ValueError(f"state weights {weights} are not ten shares of a period")
+    if not 0 <= start_offset < 2:
+        raise ValueError(f"start offset {start_offset} is not a fraction of a period")
+
+
+def end_fraction(code, weights=STATE_WEIGHTS):
+    """Part of a period from the last counted edge to the held state's estimated place.
+
+    A whole state gets its middle. A placed code gets its boundary, and where that boundary
+    lies across the counted edge the counter has or has not yet seen it, as the phase3 bit says.
+    """
+    _check_weights(weights, 0)
+    index = state_of(code)
+    k = int(index)
+    if index == k:
+        return sum(weights[:k]) + weights[k] / 2
+    boundary = sum(weights[:k + 1])
+    if k == 9:
+        return boundary - 1
+    if k == 0:
+        return boundary + 1
+    return boundary
+
+
+def fine_cycles(count, code, weights=STATE_WEIGHTS, start_offset=START_OFFSET):
+    """Ring cycles of a read from its count and held phase code.
+
+    The ring starts from the preset state, start_offset of a period before its first counted edge,
+    so a run of T periods holds count - 1 + start_offset + W(k) + w(k)/2 of them.
+    """
+    _check_weights(weights, start_offset)
+    if count < 0:
+        raise ValueError(f"negative count {count}")
+    return count - 1 + start_offset + end_fraction(code, weights)
+
+
+def whole_cycles(count, start_phase=START_PHASE):
+    """Ring cycles of a read from its count alone: a run of T periods counts T - start_phase + 1/2 on average."""
+    if count < 0:
+        raise ValueError(f"negative count {count}")
     if not 0 <= start_phase < 2:
         raise ValueError(f"start phase {start_phase} is not a fraction of a period")
+    return count + start_phase - 0.5
+
+
+def read_voltage(cycles, table, window_cycles, pulses, pulse_ns, vref=1.2):
+    """Rail voltage of a read of `pulses` apertures of `pulse_ns` that ran `cycles` ring cycles.
+
+    `cycles` comes from fine_cycles or whole_cycles. The table is taken over `window_cycles`
+    clocks, free-running and unbiased.
+    """
+    if len(table) != len(TAP_VOLTS) or min(table) <= 0 or not cycles > 0:
+        raise ValueError(f"unusable table {table} or cycles {cycles}")
     logs = [math.log(entry) for entry in table]
     if any(later <= earlier for earlier, later in zip(logs, logs[1:])):
         raise ValueError(f"calibration table is not increasing: {table}")
-    scaled = (count + start_phase - 0.5) * window_cycles * CLOCK_NS / (pulses * pulse_ns)
+    scaled = cycles * window_cycles * CLOCK_NS / (pulses * pulse_ns)
     taps = [volts * vref / 1.2 for volts in TAP_VOLTS]
     return pchip(logs, taps, math.log(scaled))
 
@@ -111,15 +223,30 @@ def start_phase(enable_s, edges_s):
     return phase
 
 
+def read_cycles(values, name, phase=START_PHASE):
+    """Cycles of read NAME: fine when the log holds NAME_phase0 to NAME_phase4, else whole."""
+    count = values[f"{name}_count"]
+    keys = [f"{name}_phase{pin}" for pin in range(5)]
+    present = [key for key in keys if key in values]
+    if not present:
+        return whole_cycles(count, phase)
+    if len(present) < 5:
+        missing = sorted(set(keys) - set(present))
+        raise ValueError(f"read {name} lacks {', '.join(missing)}")
+    return fine_cycles(count, [values[key] for key in keys])
+
+
 def errors_mv(values, window_cycles, reads, phase=START_PHASE):
     """Read errors in mV, read minus reference, for each (figure, name, pulses, pulse_ns).
 
-    The deck prints table0 to table3, vref_v, and NAME_count and NAME_ref_v for each read.
+    The deck prints table0 to table3, vref_v, and NAME_count and NAME_ref_v for each read, and
+    NAME_phase0 to NAME_phase4 where it reads the phase pins.
     """
     table = [values[f"table{index}"] for index in range(4)]
     result = {}
     for figure, name, pulses, pulse_ns in reads:
-        volts = read_voltage(values[f"{name}_count"], table, window_cycles, pulses, pulse_ns, values["vref_v"], phase)
+        cycles = read_cycles(values, name, phase)
+        volts = read_voltage(cycles, table, window_cycles, pulses, pulse_ns, values["vref_v"])
         result[figure] = (volts - values[f"{name}_ref_v"]) * 1000
     return result
 
@@ -130,8 +257,71 @@ def read_log(folder):
         return figures(log.read())
 
 
+def code_text(code):
+    return "".join(str(int(bit)) for bit in code)
+
+
+def ring_states(values, level, source="phase", first_edge=2, last_edge=7):
+    """States of the running ring at one level from the ring bench's edges at the phase pins
+    (source "phase") or at the buffers' Schmitt outputs (source "schmitt").
+
+    Returns the codes in the order they came from the counted edge first_edge to last_edge, each
+    state's share of that time, and the start offset at the counted pin. Raises on a preset code,
+    state or order other than STATE_CODES.
+    """
+    def value(key):
+        if key not in values or not math.isfinite(values[key]):
+            raise ValueError(f"missing {key}")
+        return values[key]
+
+    preset = tuple(int(value(f"preset_phase{pin}_{level}")) for pin in range(5))
+    if preset != STATE_CODES[PRESET_STATE]:
+        raise ValueError(f"preset code {code_text(preset)} at level {level} is not state {PRESET_STATE}")
+
+    edges = []
+    for pin in range(5):
+        for kind, new_level in (("rise", 1), ("fall", 0)):
+            index = 1
+            while f"{source}{pin}_{kind}{index}_{level}" in values:
+                edges.append((value(f"{source}{pin}_{kind}{index}_{level}"), pin, new_level))
+                index += 1
+    counted = sorted(time for time, pin, new_level in edges if pin == COUNTED_PIN and new_level == 1)
+    if len(counted) < last_edge:
+        raise ValueError(f"level {level} has {len(counted)} counted edges, {last_edge} needed")
+    start, end = counted[first_edge - 1], counted[last_edge - 1]
+
+    code = []
+    for pin in range(5):
+        before = [(time, new_level) for time, edge_pin, new_level in edges if edge_pin == pin and time <= start]
+        if not before:
+            raise ValueError(f"phase{pin} has no edge before the window at level {level}")
+        code.append(max(before)[1])
+    inside = sorted((time, pin, new_level) for time, pin, new_level in edges if start < time <= end)
+    periods = last_edge - first_edge
+    if len(inside) != 10 * periods:
+        raise ValueError(f"level {level}: {len(inside)} pin edges in {periods} periods, {10 * periods} expected")
+
+    order = [tuple(code)]
+    shares = [0.0] * 10
+    previous = start
+    for step, (time, pin, new_level) in enumerate(inside):
+        state = step % 10
+        if tuple(code) != STATE_CODES[state] or code[pin] == new_level:
+            raise ValueError(f"level {level}: code {code_text(code)} at {time:.4e} s is out of order")
+        shares[state] += (time - previous) / (end - start)
+        code[pin] = new_level
+        previous = time
+        if step < 9:
+            order.append(tuple(code))
+    if tuple(code) != STATE_CODES[0]:
+        raise ValueError(f"level {level}: the window does not end on state 0")
+
+    offset = start_phase(value(f"start_enable_{level}"), counted[:last_edge])
+    return order, shares, offset
+
+
 def phase_main(levels, folder):
-    """Post step of the ring bench: start_phase_LEVEL from start_enable_LEVEL and start_edgeK_LEVEL."""
+    """Post step of the ring bench: start phase, state codes, state shares and start offset at each level."""
     values = read_log(folder)
     phases = {}
     for level in levels:
@@ -143,14 +333,24 @@ def phase_main(levels, folder):
             print(f"missing from run.log: start edges of level {level}", file=sys.stderr)
             return 1
         phases[level] = start_phase(values[enable_key], edges)
+    pins = {level: ring_states(values, level, "phase") for level in levels}
+    nodes = {level: ring_states(values, level, "schmitt") for level in levels}
     for level, phase in phases.items():
         print(f"start_phase_{level} = {phase:.4f}")
+    for level in levels:
+        order, pin_shares, _ = pins[level]
+        _, shares, offset = nodes[level]
+        for k, (code, share, pin_share) in enumerate(zip(order, shares, pin_shares)):
+            print(f"state{k}_code_{level} = {code_text(code)}")
+            print(f"state{k}_share_{level} = {share:.4f}")
+            print(f"state{k}_pin_share_{level} = {pin_share:.4f}")
+        print(f"start_offset_{level} = {offset:.4f}")
     return 0
 
 
 def main(arguments):
     """Post step of a bench. Either WINDOW_CYCLES, FIGURE:NAME:PULSES:PULSE_NS for each read and an
-    optional start_phase=FRACTION, or 'phase' and the ring bench's levels.
+    optional start_phase=FRACTION for whole-count reads, or 'phase' and the ring bench's levels.
 
     Reads run.log in the run folder and prints each figure.
     """

@@ -61,7 +61,8 @@ def read_run(run_folder):
             count = values[f"{kind}_{level}_count"]
             reference = values[f"{kind}_{level}_ref_v"]
             try:
-                volts = elast_host.read_voltage(count, table, WINDOW_CYCLES, pulses, pulse_ns, values["vref_v"])
+                cycles = elast_host.read_cycles(values, f"{kind}_{level}")
+                volts = elast_host.read_voltage(cycles, table, WINDOW_CYCLES, pulses, pulse_ns, values["vref_v"])
             except ValueError as error:
                 raise RunFailure(f"host reader refused {kind} read at {rail_volts(level):.2f} V: {error}") from None
             rows.append((level, count, volts, (volts - reference) * 1000))

@@ -23,39 +23,43 @@ def pulsed_count(volts, per_volt=0.9, at_1v50=400.0, pulses=64, pulse_ns=4.0, wi
     return rate * pulses * pulse_ns - phase + 0.5
 
 
+def whole(count, phase=elast_host.START_PHASE):
+    return elast_host.whole_cycles(count, phase)
+
+
 def test_static_read_known_answer():
-    volts = elast_host.read_voltage(pulsed_count(1.70), exponential_table(), 64, 64, 4.0)
+    volts = elast_host.read_voltage(whole(pulsed_count(1.70)), exponential_table(), 64, 64, 4.0)
     assert volts == pytest.approx(1.70, abs=0.5e-3)
 
 
 @pytest.mark.parametrize("phase", [0.2, 0.85])
 def test_start_phase_other_than_assumed(phase):
     count = pulsed_count(1.70, phase=phase)
-    volts = elast_host.read_voltage(count, exponential_table(), 64, 64, 4.0, start_phase=phase)
+    volts = elast_host.read_voltage(whole(count, phase), exponential_table(), 64, 64, 4.0)
     assert volts == pytest.approx(1.70, abs=0.5e-3)
 
 
 def test_wrong_start_phase_moves_the_read_by_its_counts():
     count = pulsed_count(1.70, phase=0.8)
-    right = elast_host.read_voltage(count, exponential_table(), 64, 64, 4.0, start_phase=0.8)
-    wrong = elast_host.read_voltage(count, exponential_table(), 64, 64, 4.0, start_phase=0.2)
+    right = elast_host.read_voltage(whole(count, 0.8), exponential_table(), 64, 64, 4.0)
+    wrong = elast_host.read_voltage(whole(count, 0.2), exponential_table(), 64, 64, 4.0)
     one_count_v = 1 / (0.9 * (count + 0.3))
     assert right - wrong == pytest.approx(0.6 * one_count_v, rel=0.05)
 
 
 def test_start_phase_out_of_range_is_refused():
     with pytest.raises(ValueError):
-        elast_host.read_voltage(90, exponential_table(), 64, 64, 4.0, start_phase=-0.1)
+        elast_host.whole_cycles(90, start_phase=-0.1)
 
 
 def test_pulse_count_scaling_is_not_off_by_two():
-    volts = elast_host.read_voltage(pulsed_count(1.70, pulses=32), exponential_table(), 64, 64, 4.0)
+    volts = elast_host.read_voltage(whole(pulsed_count(1.70, pulses=32)), exponential_table(), 64, 64, 4.0)
     assert volts < 1.0
 
 
 def test_sixteen_cycle_table():
     table = [entry * 16 / 64 for entry in exponential_table()]
-    volts = elast_host.read_voltage(pulsed_count(1.62), table, 16, 64, 4.0)
+    volts = elast_host.read_voltage(whole(pulsed_count(1.62)), table, 16, 64, 4.0)
     assert volts == pytest.approx(1.62, abs=0.5e-3)
 
 
