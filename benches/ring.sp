@@ -383,8 +383,7 @@ if enable_rise > 19n
   echo "start_enable_195 = $&enable_rise"
 end
 
-* Phase pins: the preset code before the start, then every pin's first eight rises and falls
-* The host's phase step sorts these edges into the ten states and their shares of a period.
+* Preset code at the phase pins before the start
 foreach level 150 165 180 195
   foreach pin 0 1 2 3 4
     let pin_level = -1
@@ -396,32 +395,14 @@ foreach level 150 165 180 195
       echo "error: phase pin $pin at level $level is not at a logic level before the start"
       let ok = 0
     end
-    let edge_index = 1
-    while edge_index <= 8
-      let edge_time = -1
-      meas tran edge_time when v(x{$level}.phase{$pin})=$&half rise=$&edge_index td=19n
-      if edge_time > 19n
-        echo "phase{$pin}_rise{$&edge_index}_{$level} = $&edge_time"
-      else
-        echo "error: phase pin $pin rise $&edge_index missing at level $level"
-        let ok = 0
-      end
-      let edge_time = -1
-      meas tran edge_time when v(x{$level}.phase{$pin})=$&half fall=$&edge_index td=19n
-      if edge_time > 19n
-        echo "phase{$pin}_fall{$&edge_index}_{$level} = $&edge_time"
-      else
-        echo "error: phase pin $pin fall $&edge_index missing at level $level"
-        let ok = 0
-      end
-      let edge_index = edge_index + 1
-    end
   end
 end
 
-* The same edges at each buffer's Schmitt output, which flips as its held node crosses the trip
-* point. The held code says which trip points were crossed, so the state shares and the start
-* offset are timed here, ahead of the phase pins' output stages (0.1 of a period at 1.95 V).
+* Every buffer's first eight rises and falls at its Schmitt output, which flips as its held node
+* crosses the trip point and has the polarity of its phase pin. The host's phase step sorts them
+* into the ten states and their shares of a period. The pins copy these outputs once the ring
+* halts, but while it runs they lag by up to 0.1 of a period, and unequally for rise and fall: at
+* ss_cold, -40 C and 1.95 V a rising pin crossed 43 ps after the next pin's fall.
 foreach level 150 165 180 195
   let node_half = -1
   meas tran node_half find v(vring{$level}) at=60n

@@ -261,13 +261,13 @@ def code_text(code):
     return "".join(str(int(bit)) for bit in code)
 
 
-def ring_states(values, level, source="phase", first_edge=2, last_edge=7):
-    """States of the running ring at one level from the ring bench's edges at the phase pins
-    (source "phase") or at the buffers' Schmitt outputs (source "schmitt").
+def ring_states(values, level, first_edge=2, last_edge=7):
+    """States of the running ring at one level from the ring bench's edges at the buffers' Schmitt
+    outputs, which have the polarity of the phase pins.
 
     Returns the codes in the order they came from the counted edge first_edge to last_edge, each
-    state's share of that time, and the start offset at the counted pin. Raises on a preset code,
-    state or order other than STATE_CODES.
+    state's share of that time, and the start offset. Raises on a preset code, state or order
+    other than STATE_CODES.
     """
     def value(key):
         if key not in values or not math.isfinite(values[key]):
@@ -282,8 +282,8 @@ def ring_states(values, level, source="phase", first_edge=2, last_edge=7):
     for pin in range(5):
         for kind, new_level in (("rise", 1), ("fall", 0)):
             index = 1
-            while f"{source}{pin}_{kind}{index}_{level}" in values:
-                edges.append((value(f"{source}{pin}_{kind}{index}_{level}"), pin, new_level))
+            while f"schmitt{pin}_{kind}{index}_{level}" in values:
+                edges.append((value(f"schmitt{pin}_{kind}{index}_{level}"), pin, new_level))
                 index += 1
     counted = sorted(time for time, pin, new_level in edges if pin == COUNTED_PIN and new_level == 1)
     if len(counted) < last_edge:
@@ -333,17 +333,14 @@ def phase_main(levels, folder):
             print(f"missing from run.log: start edges of level {level}", file=sys.stderr)
             return 1
         phases[level] = start_phase(values[enable_key], edges)
-    pins = {level: ring_states(values, level, "phase") for level in levels}
-    nodes = {level: ring_states(values, level, "schmitt") for level in levels}
+    states = {level: ring_states(values, level) for level in levels}
     for level, phase in phases.items():
         print(f"start_phase_{level} = {phase:.4f}")
     for level in levels:
-        order, pin_shares, _ = pins[level]
-        _, shares, offset = nodes[level]
-        for k, (code, share, pin_share) in enumerate(zip(order, shares, pin_shares)):
+        order, shares, offset = states[level]
+        for k, (code, share) in enumerate(zip(order, shares)):
             print(f"state{k}_code_{level} = {code_text(code)}")
             print(f"state{k}_share_{level} = {share:.4f}")
-            print(f"state{k}_pin_share_{level} = {pin_share:.4f}")
         print(f"start_offset_{level} = {offset:.4f}")
     return 0
 

@@ -203,9 +203,9 @@ def swap_values(text, first, second):
     return "\n".join(lines) + "\n"
 
 
-def test_ring_pins_out_of_order_fail(tmp_path, monkeypatch):
+def test_ring_edges_out_of_order_fail(tmp_path, monkeypatch):
     # phase4 falls just after the counted edge and phase0 rises next; swap them in the third period
-    text = swap_values((CASES / "start_phase_run.log").read_text(), "phase4_fall3_150", "phase0_rise3_150")
+    text = swap_values((CASES / "start_phase_run.log").read_text(), "schmitt4_fall3_150", "schmitt0_rise3_150")
     ring_log(tmp_path, monkeypatch, text)
     with pytest.raises(ValueError):
         elast_host.main(["phase", "150", "195"])
