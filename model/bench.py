@@ -14,18 +14,19 @@ MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(MODEL_DIR)
 
 RING_LEVELS = (1.45, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95, 2.00)
-DRIFT_LEVELS = (1.45, 1.60, 1.80, 1.95, 2.00)
-PULSE_LEVELS = (1.50, 1.65, 1.80, 1.95)
+DRIFT_LEVELS = RING_LEVELS
+PULSE_LEVELS = (1.50, 1.55, 1.60, 1.65, 1.72, 1.80, 1.87, 1.95)
+JITTER_LEVELS = (1.50, 1.65, 1.80, 1.95)
 AGREEMENT_LEVELS = (1.50, 1.80, 1.95)
-TRAIN_PULSES = 12
+TRAINS = (4, 16)
 CREEP_PULSES = 16
 CREEP_LEVEL = 1.95
 READ_TIME_LIMIT = "300u"
 TAP_SAMPLES = 30
 TAP_BATCH = 3
 TAP_SEED = 101
-SHEET_OHMS = 350  # res_high_po, ohms a square with its heads, typical
 EDGE = "100p"
+PINS = 5
 DRIFT_C = 40
 TEMPERATURE_RANGE = (-40, 125)
 
@@ -78,26 +79,72 @@ def need(values, keys, name):
     return [values[key] for key in keys]
 
 
-def ring_runs(runner, temperature=None, tag="", levels=RING_LEVELS):
-    """Short runs at every ring level. Each run's stop follows the period of the level below it."""
-    periods, phases, rails, currents = [], [], [], []
+def phase_readout():
+    """Deck lines that print every crossing of the five phase bits after the ring starts.
+
+    Each bit is taken at its buffer's Schmitt stage, which decides the held code, because the phase
+    pins' own rise and fall delays reorder adjacent crossings (ss_cold, 1.80 V)."""
+    lines = []
+    for pin in range(PINS):
+        node = f"v(xring.xring.xbuffer{pin}.schmitt)"
+        for direction, step in (("rise", "high[1,$&last] - high[0,$&prev]"), ("fall", "high[0,$&prev] - high[1,$&last]")):
+            lines += [f"let high = {node} gt ring_half",
+                      f"let crossings = floor(mean((({step}) gt 0.5) * running) * length(running) + 0.5)",
+                      "let number = 1",
+                      "while number <= crossings",
+                      "  let crossing = -1",
+                      f"  meas tran crossing when {node}=$&ring_half {direction}=$&number td=29n",
+                      f"  echo \"phase{pin}_{direction}$&number = $&crossing\"",
+                      "  let number = number + 1",
+                      "end"]
+    return "\n".join(lines) + "\n"
+
+
+def phase_crossings(values):
+    """(time, pin, rising) of every phase pin crossing that a ring run printed."""
+    crossings = []
+    for pin in range(PINS):
+        for direction in ("rise", "fall"):
+            number = 1
+            while f"phase{pin}_{direction}{number}" in values:
+                crossings.append((values[f"phase{pin}_{direction}{number}"], pin, direction == "rise"))
+                number += 1
+    return crossings
+
+
+def ring_runs(runner, temperature=None, tag="", levels=RING_LEVELS, guide=None):
+    """Short runs at every ring level. Each run's stop follows the period of the level below it, or
+    that of a guide ring at the same level with some margin."""
+    periods, phases, shares, rails, currents = [], [], [], [], []
+    codes = None
     previous_ns = None
     for level in levels:
-        stop_ns = 350 if previous_ns is None else 45 + 14 * previous_ns
+        if guide is not None:
+            stop_ns = 45 + 14 * 1.3 * guide.period_ns(level)
+        else:
+            stop_ns = 350 if previous_ns is None else 45 + 14 * previous_ns
         name = f"ring{tag}_{level:.2f}"
         values = runner.run(name, "ring.sp", {"level": level, "edge": EDGE, "stop": f"{stop_ns:.0f}n"},
-                            temperature=temperature)
+                            temperature=temperature, readout=phase_readout())
         period, delay, enable, rail, current = need(
             values, ["period_ns", "output_delay_ns", "enable_s", "rail_v", "current_ua"], name)
-        edges = need(values, [f"edge{index}_s" for index in range(1, 7)], name)
+        edges = need(values, [f"edge{index}_s" for index in (1, 2, 3, 4, 5, 6, 13)], name)
         periods.append(period)
         # The edge in flight when the ring stops is still counted, so a read counts from an
         # effective phase that is earlier than the first output edge by the output delay.
-        phases.append(host.start_phase(enable, edges) - delay / period)
+        phases.append(host.start_phase(enable, edges[:6]) - delay / period)
+        try:
+            level_shares, level_codes = model.state_shares(phase_crossings(values), after=edges[2] - period * 0.5e-9)
+        except ValueError as failure:
+            raise RunFailed(f"{name}: {failure}") from None
+        if codes is not None and level_codes != codes:
+            raise RunFailed(f"{name}: phase codes {level_codes} differ from {codes} at the levels before")
+        codes = level_codes
+        shares.append(level_shares)
         rails.append(rail)
         currents.append(current)
         previous_ns = period
-    return model.Ring(levels, periods, phases), rails, currents
+    return model.Ring(levels, periods, phases, shares), codes, rails, currents
 
 
 def window_counts(runner):
@@ -109,15 +156,29 @@ def window_counts(runner):
     return counts
 
 
-def pulse_errors(runner):
-    resume = 30 + TRAIN_PULSES * 20 + 10
-    errors = []
+def pulse_errors(runner, ring):
+    """Per-pulse error and one-time offset at every pulse level.
+
+    Both trains are read against continuous runs of their own ring time, at the period that follows
+    the resume, so a start or stop offset that comes once a train drops out of the slope."""
+    short, long = TRAINS
+    resume_ns = 30 + long * 20 + 10
+    errors, offsets = [], []
     for level in PULSE_LEVELS:
         name = f"pulses_{level:.2f}"
-        values = runner.run(name, "pulses.sp", {"level": level, "edge": EDGE, "pulses": TRAIN_PULSES,
-                                                 "resume": f"{resume}n"})
-        errors.append(need(values, ["pulse_error_ps"], name)[0])
-    return errors
+        parameters = {"level": level, "edge": EDGE, "short": short, "long": long, "resume": f"{resume_ns}n",
+                      "run": f"{4.5 * ring.period_ns(level) + 2:.1f}n"}
+        values = runner.run(name, "pulses.sp", parameters)
+        phases = need(values, ["phase_short", "phase_long"], name)
+        period = need(values, ["period_ns"], name)[0]
+        differences = [phase - pulses * model.PULSE_NS / period for phase, pulses in zip(phases, TRAINS)]
+        try:
+            error, offset = model.pulse_slope(TRAINS, differences, period)
+        except ValueError as failure:
+            raise RunFailed(f"{name}: {failure}") from None
+        errors.append(error)
+        offsets.append(offset)
+    return errors, offsets
 
 
 def creep(runner):
@@ -142,7 +203,7 @@ def stage_devices():
 def stage_noise(runner, periods):
     devices = stage_devices()
     body = []
-    for level in PULSE_LEVELS:
+    for level in JITTER_LEVELS:
         tag = f"{round(level * 100)}"
         nmos, pmos = devices["xs1_n"], devices["xs1_p"]
         body += [f"vrail_{tag} supply_{tag} 0 dc {level} ac 1",
@@ -152,10 +213,15 @@ def stage_noise(runner, periods):
                  f"xload_p_{tag} load_{tag} out_{tag} supply_{tag} supply_{tag} {pmos[0]} {pmos[1]}"]
     values = runner.run("stage_noise", "stage_noise.sp", {}, body="\n".join(body) + "\n")
     sigmas = []
-    for level, period in zip(PULSE_LEVELS, periods):
+    for level, period in zip(JITTER_LEVELS, periods):
         noise_uv = need(values, [f"noise_uv_{round(level * 100)}"], "stage_noise")[0]
         sigmas.append(model.stage_sigma_ps(noise_uv * 1e-6, level, period))
     return sigmas
+
+
+def tap_loads_ua(currents):
+    """The running ring's mean current at each tap, from the ring runs at the same corner."""
+    return [model.interpolate(list(RING_LEVELS), currents, volts) for volts in host.TAP_VOLTS]
 
 
 def tap_statistics(runner, currents):
@@ -163,19 +229,16 @@ def tap_statistics(runner, currents):
 
     One operating point of every copy at once takes minutes, because gmin stepping slows with the
     size of the matrix, so the copies are split over decks of a few each, every deck with its own seed."""
-    loads = []
-    for volts in host.TAP_VOLTS:
-        load_ohms = volts / (model.interpolate(list(RING_LEVELS), currents, volts) * 1e-6)
-        loads.append(load_ohms / SHEET_OHMS * 0.69)
+    loads = tap_loads_ua(currents)
     errors = [[] for _ in host.TAP_VOLTS]
     for batch in range(TAP_SAMPLES // TAP_BATCH):
         body, readout, names = [], "", []
-        for tap, length in enumerate(loads):
+        for tap, load in enumerate(loads):
             selects = " ".join("select_high" if index == tap else "select_low" for index in range(4))
             for copy in range(TAP_BATCH):
                 name = f"vcal_{tap}_{copy}"
                 body.append(f"xcopy_{tap}_{copy} {name} vref_source vdda {selects} model_regulator"
-                            f" load_length={length:.2f}")
+                            f" load_current={load:.3f}u")
                 readout += f"let value = v({name})\necho \"{name} = $&value\"\n"
                 names.append((tap, name))
         values = runner.run(f"taps_{batch}", "taps.sp", {}, body="\n".join(body) + "\n", readout=readout,
@@ -197,6 +260,76 @@ def write_csv(folder, name, header, rows):
             output.write(",".join(f"{value:.6g}" for value in row) + "\n")
 
 
+class Measured:
+    """Every block run's result at one corner."""
+
+    def __init__(self, runner, temperature):
+        self.ring, self.codes, self.rails, self.currents = ring_runs(runner)
+        self.core_counts = window_counts(runner)
+        self.pulse_errors_ps, self.pulse_offsets = pulse_errors(runner, self.ring)
+        self.creep_counts = creep(runner)
+        self.stage_sigmas = stage_noise(runner, [self.ring.period_ns(level) for level in JITTER_LEVELS])
+        self.tap_means, self.tap_sigmas = tap_statistics(runner, self.currents)
+        self.drift_rings = [ring_runs(runner, other, f"_{other:+.0f}C", DRIFT_LEVELS, self.ring)[0]
+                            for other in drift_temperatures(temperature)]
+
+    def corner(self):
+        return model.Corner(self.ring, self.tap_means, self.tap_sigmas, PULSE_LEVELS, self.pulse_errors_ps,
+                            self.creep_counts, JITTER_LEVELS, self.stage_sigmas)
+
+
+def phase_interface():
+    """The host's phase read-out, which every read goes through. Its codes must be the ring's."""
+    missing = [name for name in ("STATE_CODES", "STATE_WEIGHTS", "START_OFFSET", "fine_cycles")
+               if not hasattr(host, name)]
+    if missing:
+        raise RunFailed(f"the host has no phase read-out yet ({', '.join(missing)} missing)")
+
+
+def figures(measured, folder=None):
+    """The model's figures at one corner, and its curves in `folder` when one is given."""
+    phase_interface()
+    if list(host.STATE_CODES) != measured.codes:
+        raise RunFailed(f"the ring's phase codes {measured.codes} are not the host's {list(host.STATE_CODES)}")
+    ring = measured.ring
+    corner = measured.corner()
+    curve = model.error_curve(corner)
+    static = model.worst_of(curve)
+    drift = max((model.worst_of(model.error_curve(corner, other)) for other in measured.drift_rings), key=abs)
+    model_counts = [corner.expected_count(level) for level in AGREEMENT_LEVELS]
+    agreement = model.agreement_pct(model_counts, measured.core_counts)
+
+    if folder:
+        write_csv(folder, "frequency.csv", "vring_v,frequency_mhz",
+                  [(level, ring.frequency_ghz(level) * 1000) for level in RING_LEVELS])
+        write_csv(folder, "table.csv", "tap_v,count",
+                  [(volts, model.WINDOW_NS * ring.frequency_ghz(volts)) for volts in host.TAP_VOLTS])
+        write_csv(folder, "read_error.csv", "rail_v,aperture_error_mv,pulses_error_mv", curve)
+
+    tap_means, tap_sigmas = measured.tap_means, measured.tap_sigmas
+    found = {"static_error_mv": abs(static), "static_error_signed_mv": static,
+             "static_error_window_mv": max(abs(row[1]) for row in curve),
+             "static_error_pulses_mv": max(abs(row[2]) for row in curve),
+             "drift_error_mv": abs(drift), "agreement_pct": agreement,
+             "tap_error_mv": max(abs(error) for errors in model.tap_extremes(tap_means, tap_sigmas) for error in errors),
+             "creep_counts": measured.creep_counts,
+             "state_weight_error_pct": model.state_weight_error(ring, PULSE_LEVELS) * 100}
+    for level, counted, modelled in zip(AGREEMENT_LEVELS, measured.core_counts, model_counts):
+        found[f"core_count_{round(level * 100)}"] = counted
+        found[f"model_count_{round(level * 100)}"] = modelled
+        found[f"model_integer_count_{round(level * 100)}"] = corner.model_count(level)
+    for level, error in zip(PULSE_LEVELS, measured.pulse_errors_ps):
+        found[f"pulse_error_ps_{round(level * 100)}"] = error
+    for level, sigma in zip(JITTER_LEVELS, measured.stage_sigmas):
+        found[f"stage_jitter_fs_{round(level * 100)}"] = sigma * 1000
+    for volts, mean, sigma in zip(host.TAP_VOLTS, tap_means, tap_sigmas):
+        found[f"tap_mean_mv_{round(volts * 100)}"] = mean
+        found[f"tap_sigma_mv_{round(volts * 100)}"] = sigma
+    for level, phase in zip(RING_LEVELS, ring.phases):
+        found[f"start_phase_{round(level * 100)}"] = phase
+    return found
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -207,51 +340,11 @@ def main():
         return 1
 
     try:
-        ring, rails, currents = ring_runs(runner)
-        core_counts = window_counts(runner)
-        pulse_errors_ps = pulse_errors(runner)
-        creep_counts = creep(runner)
-        stage_sigmas = stage_noise(runner, [ring.period_ns(level) for level in PULSE_LEVELS])
-        tap_means, tap_sigmas = tap_statistics(runner, currents)
-        drift_rings = [ring_runs(runner, other, f"_{other:+.0f}C", DRIFT_LEVELS)[0]
-                       for other in drift_temperatures(temperature)]
+        found = figures(Measured(runner, temperature), folder)
     except (RunFailed, ValueError, subprocess.TimeoutExpired) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
-
-    corner = model.Corner(ring, tap_means, tap_sigmas, PULSE_LEVELS, pulse_errors_ps, creep_counts, stage_sigmas)
-    curve = model.error_curve(corner)
-    static = model.worst_of(curve)
-    drift = max((model.worst_of(model.error_curve(corner, other)) for other in drift_rings), key=abs)
-    model_counts = [corner.expected_count(level) for level in AGREEMENT_LEVELS]
-    agreement = model.agreement_pct(model_counts, core_counts)
-
-    write_csv(folder, "frequency.csv", "vring_v,frequency_mhz",
-              [(level, ring.frequency_ghz(level) * 1000) for level in RING_LEVELS])
-    write_csv(folder, "table.csv", "tap_v,count",
-              [(volts, model.WINDOW_NS * ring.frequency_ghz(volts)) for volts in host.TAP_VOLTS])
-    write_csv(folder, "read_error.csv", "rail_v,aperture_error_mv,pulses_error_mv", curve)
-
-    figures = {"static_error_mv": abs(static), "static_error_signed_mv": static,
-               "static_error_window_mv": max(abs(row[1]) for row in curve),
-               "static_error_pulses_mv": max(abs(row[2]) for row in curve),
-               "drift_error_mv": abs(drift), "agreement_pct": agreement,
-               "tap_error_mv": max(abs(error) for errors in model.tap_extremes(tap_means, tap_sigmas)
-                                   for error in errors),
-               "creep_counts": creep_counts}
-    for level, counted, modelled in zip(AGREEMENT_LEVELS, core_counts, model_counts):
-        figures[f"core_count_{round(level * 100)}"] = counted
-        figures[f"model_count_{round(level * 100)}"] = modelled
-        figures[f"model_integer_count_{round(level * 100)}"] = corner.model_count(level)
-    for level, error, sigma in zip(PULSE_LEVELS, pulse_errors_ps, stage_sigmas):
-        figures[f"pulse_error_ps_{round(level * 100)}"] = error
-        figures[f"stage_jitter_fs_{round(level * 100)}"] = sigma * 1000
-    for volts, mean, sigma in zip(host.TAP_VOLTS, tap_means, tap_sigmas):
-        figures[f"tap_mean_mv_{round(volts * 100)}"] = mean
-        figures[f"tap_sigma_mv_{round(volts * 100)}"] = sigma
-    for level, rail, phase in zip(RING_LEVELS, rails, ring.phases):
-        figures[f"start_phase_{round(level * 100)}"] = phase
-    for name, value in figures.items():
+    for name, value in found.items():
         print(f"{name} = {value:.4f}")
     return 0
 

@@ -21,13 +21,15 @@ xgate out vccd 0 0 vccd vccd gclk sky130_fd_sc_hd__dlclkp_1
 xtoggle gclk toggle_n vccd 0 0 vccd vccd toggle toggle_n sky130_fd_sc_hd__dfrbp_1
 .ends model_ring
 
-* One regulator on one tap, loaded by a res_high_po that draws the running ring's mean current
-* Every copy has its own bias and reference resistor, so each draws its own mismatch.
-.subckt model_regulator vcal vref_source vdda tap0 tap1 tap2 tap3 load_length=100
+* One regulator on one tap, loaded by the running ring's mean current
+* Every copy has its own bias and reference resistor, so each draws its own mismatch. The load is
+* a bench current sink set from the ring runs of the same model run, so that it draws the ring's
+* current at every corner, where a resistor would follow the corner's sheet resistance.
+.subckt model_regulator vcal vref_source vdda tap0 tap1 tap2 tap3 load_current=10u
 rref vref_source vref 100
 ibias vdda ibias 10u
 ren vdda en 200
 ren_b en_b 0 200
 xregulator vcal vref ibias en en_b tap0 tap1 tap2 tap3 vdda 0 regulator
-xload vcal 0 0 sky130_fd_pr__res_high_po_0p69 l={load_length}
+iload vcal 0 {load_current}
 .ends model_regulator

@@ -19,13 +19,15 @@ vheld held held_train pwl(0 0 {resume+hold-edge/2} 0 {resume+hold+edge/2} {vccd}
 xnow now out_now vring_now level vdda vccd ring_preset ring_run model_ring
 xheld held out_held vring_held level vdda vccd ring_preset ring_run model_ring
 
-.option klu
+* trtol=1 and reltol=1e-4 give the same creep with 20 ns and 100 ns steps over the hold (tt);
+* the default tolerances moved the phase of both rings by up to 0.12 of a cycle.
+.option trtol=1 reltol=1e-4 klu
 
 .control
 set num_threads=1
 save v(vccd) v(out_now) v(out_held)
 let stop = resume + hold + 30n
-tran 20p $&stop 0 20n
+tran 20p $&stop 0 100n
 let ok = 1
 let logic_rail = -1
 meas tran logic_rail find v(vccd) at=1n

@@ -29,14 +29,19 @@ class Replay(bench.Runner):
         return host.figures(text)
 
 
-def corner_from_logs(folder):
-    runner = Replay(folder, "", "")
-    ring, _, currents = bench.ring_runs(runner)
-    pulse_errors = bench.pulse_errors(runner)
-    creep = bench.creep(runner)
-    sigmas = bench.stage_noise(runner, [ring.period_ns(level) for level in bench.PULSE_LEVELS])
-    tap_means, tap_sigmas = bench.tap_statistics(runner, currents)
-    return model.Corner(ring, tap_means, tap_sigmas, bench.PULSE_LEVELS, pulse_errors, creep, sigmas)
+class Logged:
+    """One corner's block results as a model bench run left them."""
+
+    def __init__(self, folder):
+        runner = Replay(folder, "", "")
+        self.ring, self.codes, _, currents = bench.ring_runs(runner)
+        self.pulse_errors, self.pulse_offsets = bench.pulse_errors(runner, self.ring)
+        creep = bench.creep(runner)
+        sigmas = bench.stage_noise(runner, [self.ring.period_ns(level) for level in bench.JITTER_LEVELS])
+        tap_means, tap_sigmas = bench.tap_statistics(runner, currents)
+        self.tap_loads_ua = bench.tap_loads_ua(currents)
+        self.corner = model.Corner(self.ring, tap_means, tap_sigmas, bench.PULSE_LEVELS, self.pulse_errors, creep,
+                                   bench.JITTER_LEVELS, sigmas)
 
 
 def with_terms(corner, **terms):
@@ -45,7 +50,8 @@ def with_terms(corner, **terms):
                   stage_sigmas_ps=corner.stage_sigmas_ps)
     values.update(terms)
     return model.Corner(corner.ring, values["tap_means_mv"], values["tap_sigmas_mv"], corner.pulse_levels,
-                        values["pulse_errors_ps"], values["creep_counts"], values["stage_sigmas_ps"])
+                        values["pulse_errors_ps"], values["creep_counts"], corner.jitter_levels,
+                        values["stage_sigmas_ps"])
 
 
 def worst(curve, column):
@@ -55,14 +61,16 @@ def worst(curve, column):
 
 def terms_table(corners):
     zero = [0.0] * 4
+    no_pulse = [0.0] * len(bench.PULSE_LEVELS)
+    no_jitter = [0.0] * len(bench.JITTER_LEVELS)
     cases = [("the model", {}),
-             ("no per-pulse error", {"pulse_errors_ps": zero}),
+             ("no per-pulse error", {"pulse_errors_ps": no_pulse}),
              ("taps at their means, no sigma", {"tap_sigmas_mv": zero}),
              ("no hold creep", {"creep_counts": 0.0}),
-             ("no jitter", {"stage_sigmas_ps": zero}),
-             ("quantization and curvature alone", {"pulse_errors_ps": zero, "tap_sigmas_mv": zero,
-                                                   "tap_means_mv": zero, "creep_counts": 0.0,
-                                                   "stage_sigmas_ps": zero})]
+             ("no jitter", {"stage_sigmas_ps": no_jitter}),
+             ("quantization, state weights and curvature alone",
+              {"pulse_errors_ps": no_pulse, "tap_sigmas_mv": zero, "tap_means_mv": zero, "creep_counts": 0.0,
+               "stage_sigmas_ps": no_jitter})]
     lines = ["| Case | " + " | ".join(f"{name}, one aperture | {name}, 64 pulses" for name in corners) + " |",
              "|---|" + "---|---|" * len(corners)]
     for label, terms in cases:
@@ -74,7 +82,8 @@ def terms_table(corners):
     return lines
 
 
-def parameters_table(corners):
+def parameters_table(logged):
+    corners = {name: entry.corner for name, entry in logged.items()}
     lines = ["| Parameter | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
 
     def row(label, values):
@@ -84,13 +93,28 @@ def parameters_table(corners):
         row(f"ring frequency at {level:.2f} V (MHz)", [f"{c.ring.frequency_ghz(level) * 1000:.1f}" for c in corners.values()])
     for level in (1.50, 1.95):
         row(f"effective start phase at {level:.2f} V", [f"{c.ring.start_phase(level):.3f}" for c in corners.values()])
+    short, long = bench.TRAINS
     for index, level in enumerate(bench.PULSE_LEVELS):
-        row(f"per-pulse error at {level:.2f} V, {bench.TRAIN_PULSES} pulses (ps)", [f"{c.pulse_errors_ps[index]:+.1f}" for c in corners.values()])
+        row(f"per-pulse error at {level:.2f} V, {short} and {long} pulses (ps)",
+            [f"{c.pulse_errors_ps[index]:+.1f}" for c in corners.values()])
+    for index, level in enumerate(bench.PULSE_LEVELS):
+        row(f"one-time offset of a train at {level:.2f} V, start phase included (counts)",
+            [f"{entry.pulse_offsets[index]:+.4f}" for entry in logged.values()])
     row("hold creep over 300 us at 1.95 V (counts)", [f"{c.creep_counts:+.4f}" for c in corners.values()])
-    for index, level in enumerate(bench.PULSE_LEVELS):
+    for index, level in enumerate(bench.JITTER_LEVELS):
         row(f"stage timing sigma at {level:.2f} V, estimate (fs)", [f"{c.stage_sigmas_ps[index] * 1000:.0f}" for c in corners.values()])
     row("jitter of a 64-pulse read at 1.50 V, 3 sigma, estimate (counts)",
         [f"{3 * c.jitter(1.50, model.pulse_train_time_ns(0)):.4f}" for c in corners.values()])
+    return lines
+
+
+def states_table(logged):
+    names = list(logged)
+    lines = ["| State | Host weight | " + " | ".join(f"{name}, {level:.2f} V" for name in names for level in (1.50, 1.95))
+             + " |", "|---|---|" + "---|" * (2 * len(names))]
+    for state in range(model.STATES):
+        cells = [f"{logged[name].ring.state_shares(level)[state]:.4f}" for name in names for level in (1.50, 1.95)]
+        lines.append(f"| {state} | {host.STATE_WEIGHTS[state]:.4f} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -110,15 +134,16 @@ def tap_rows(values_csv):
     return found
 
 
-def taps_table(corners, values_csv):
+def taps_table(logged, values_csv):
     rows = tap_rows(values_csv) if values_csv else {}
-    lines = ["| Tap | Corner | Model mean (mV) | Model sigma (mV) | Taps row mean (mV) | Taps row sigma (mV) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Tap | Corner | Load (uA) | Model mean (mV) | Model sigma (mV) | Taps row mean (mV) | Taps row sigma (mV) |",
+             "|---|---|---|---|---|---|---|"]
     for index, volts in enumerate(host.TAP_VOLTS):
-        for name, corner in corners.items():
+        for name, entry in logged.items():
+            corner = entry.corner
             key = (f"tap_1v{round(volts * 100) - 100:02d}", name)
             row_mean, row_sigma = (f"{rows[key][0]:+.2f}", f"{rows[key][1]:.2f}") if key in rows else ("", "")
-            lines.append(f"| {volts:.2f} V | {name} | {corner.tap_means_mv[index]:+.2f} | "
+            lines.append(f"| {volts:.2f} V | {name} | {entry.tap_loads_ua[index]:.1f} | {corner.tap_means_mv[index]:+.2f} | "
                          f"{corner.tap_sigmas_mv[index]:.2f} | {row_mean} | {row_sigma} |")
     return lines
 
@@ -148,21 +173,26 @@ def main(arguments):
     parser.add_argument("--records", help="the calibration records' run folder, with one run folder a corner")
     options = parser.parse_args(arguments)
     try:
-        corners = {name: corner_from_logs(os.path.join(options.model_folder, name)) for name in CORNERS}
+        logged = {name: Logged(os.path.join(options.model_folder, name)) for name in CORNERS}
+        corners = {name: entry.corner for name, entry in logged.items()}
         sections = ["# Read model report", "",
                     f"Generated by model/model_report.py from the model bench's logs of the {options.run}. "
                     "Do not edit it by hand. Every figure comes from the model, which takes its parameters from "
-                    "block runs at the corner on the extracted ring core and count buffer, with the regulator "
-                    "as schematics. Jitter is an estimate from .noise.", "",
-                    "## Parameters", ""] + parameters_table(corners)
+                    "block runs at the corner on the ring core and count buffers of that run's cell netlists, with "
+                    "the regulator as schematics. Jitter is an estimate from .noise.", "",
+                    "## Parameters", ""] + parameters_table(logged)
         sections += ["", "## Static error by term",
                      "", "Worst read error from 1.50 to 1.95 V in 10 mV steps, in mV, with one term taken out at a time.",
                      ""] + terms_table(corners)
+        sections += ["", "## State weights", "",
+                     "Share of a period in each held state from the ring runs' phase pins, against the host's fixed "
+                     "weights from tt. The host reads every corner with its own weights, so the difference is part "
+                     "of the read error.", ""] + states_table(logged)
         sections += ["", "## Taps", "", "The model's taps are 30 regulator copies at their operating point, each "
-                     "with its own mismatch draw, loaded by a resistor that draws the running ring's mean current. "
-                     "The taps rows run the regulator with the ring itself, 20 samples."
+                     "with its own mismatch draw, loaded by a current sink at the running ring's mean current from "
+                     "the same run. The taps rows run the regulator with the ring itself, 20 samples."
                      + ("" if options.values else " No sign-off run was given, so the taps rows are left empty."),
-                     ""] + taps_table(corners, options.values)
+                     ""] + taps_table(logged, options.values)
         if options.records:
             sections += ["", "## Against the calibration record", "",
                          "Counts of the model's nominal reads (taps at their means, read at once, no jitter) "

@@ -1,4 +1,4 @@
-ELAST model: short ring run from the aperture pin, period, start phase, rail and current
+ELAST model: short ring run from the aperture pin, period, start phase, state shares, rail and current
 
 * supplies, ring reset and one long aperture from 30 ns
 vdda vdda_source 0 {vdd}
@@ -17,7 +17,9 @@ xring window_source out vring level vdda vccd ring_preset ring_run model_ring
 
 .control
 set num_threads=1
-save v(vccd) v(out) v(vring) v(xring.xring.xcore.enable) v(xring.xring.xbuffer3.schmitt) i(vlevel)
+save v(vccd) v(out) v(vring) v(xring.xring.xcore.enable) i(vlevel) v(xring.xring.xbuffer0.schmitt)
++ v(xring.xring.xbuffer1.schmitt) v(xring.xring.xbuffer2.schmitt) v(xring.xring.xbuffer3.schmitt)
++ v(xring.xring.xbuffer4.schmitt)
 tran 10p $&stop 0 100p
 let ok = 1
 let logic_rail = -1
@@ -69,6 +71,13 @@ if ok
   end
 end
 
+* every crossing of the phase bits after the start, for the state shares
+let samples = length(time)
+let last = samples - 1
+let prev = samples - 2
+let running = time[1,$&last] gt 29n
+*> read-out
+
 if ok
   echo "period_ns = $&period_ns"
   echo "output_delay_ns = $&output_delay_ns"
@@ -79,6 +88,7 @@ if ok
   echo "edge4_s = $&edge_4"
   echo "edge5_s = $&edge_5"
   echo "edge6_s = $&edge_6"
+  echo "edge13_s = $&edge_13"
   echo "rail_v = $&rail_v"
   echo "current_ua = $&current_ua"
 end

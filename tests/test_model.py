@@ -7,20 +7,51 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bench  # noqa: E402
 import elast_model as model  # noqa: E402
+from elast_model import host  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
 LEVELS = (1.45, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95, 2.00)
+EQUAL = [0.1] * 10
+UNEQUAL = [0.06, 0.14, 0.08, 0.12, 0.07, 0.13, 0.09, 0.11, 0.1, 0.1]
+START = 0.34
 
 
-def exponential_ring(f150_ghz=0.1, slope_per_v=1.5, phase=0.34):
+# The host's phase read-out as the plan gives it, standing in for the host in these tests only:
+# cycles = count + W(k) + w(k)/2 - S, where S places the preset state against the counting state,
+# so a ring whose first counted edge comes START of a period in has S = 1 - START.
+def stand_in_fine_cycles(count, code, weights, start_offset):
+    state = STAND_IN_CODES.index(code)
+    return count + sum(weights[:state]) + weights[state] / 2 - start_offset
+
+
+def stand_in_read_voltage(cycles, table, window_cycles, pulses, pulse_ns, vref=1.2):
+    scaled = cycles * window_cycles * host.CLOCK_NS / (pulses * pulse_ns)
+    logs = [math.log(entry) for entry in table]
+    return host.pchip(logs, [volts * vref / 1.2 for volts in host.TAP_VOLTS], math.log(scaled))
+
+
+STAND_IN_CODES = [26, 10, 11, 9, 13, 5, 21, 20, 22, 18]
+
+
+@pytest.fixture(autouse=True)
+def phase_host(monkeypatch):
+    monkeypatch.setattr(host, "STATE_CODES", STAND_IN_CODES, raising=False)
+    monkeypatch.setattr(host, "STATE_WEIGHTS", EQUAL, raising=False)
+    monkeypatch.setattr(host, "START_OFFSET", 1 - START, raising=False)
+    monkeypatch.setattr(host, "fine_cycles", stand_in_fine_cycles, raising=False)
+    monkeypatch.setattr(host, "read_voltage", stand_in_read_voltage)
+
+
+def exponential_ring(f150_ghz=0.1, slope_per_v=1.5, phase=START, shares=EQUAL):
     """A ring whose ln f is a straight line in V, which the model's interpolation reproduces exactly."""
     periods = [1 / (f150_ghz * math.exp(slope_per_v * (level - 1.50))) for level in LEVELS]
-    return model.Ring(LEVELS, periods, [phase] * len(LEVELS))
+    return model.Ring(LEVELS, periods, [phase] * len(LEVELS), [shares] * len(LEVELS))
 
 
-def quiet_corner(ring, tap_means=(0, 0, 0, 0), tap_sigmas=(0, 0, 0, 0), pulse_error_ps=0.0, creep=0.0):
-    return model.Corner(ring, tap_means, tap_sigmas, (1.50, 1.95), (pulse_error_ps, pulse_error_ps), creep,
-                        (0.0, 0.0))
+def quiet_corner(ring, tap_means=(0, 0, 0, 0), tap_sigmas=(0, 0, 0, 0), pulse_error_ps=0.0, creep=0.0,
+                 pulse_levels=(1.50, 1.95), pulse_errors=None):
+    errors = pulse_errors or [pulse_error_ps] * len(pulse_levels)
+    return model.Corner(ring, tap_means, tap_sigmas, pulse_levels, errors, creep, (1.50, 1.95), (0.0, 0.0))
 
 
 # Counts
@@ -78,16 +109,51 @@ def test_interpolate_is_flat_beyond_the_ends():
 
 # Reads
 
-def test_quantization_alone_stays_within_a_count():
+def test_quantization_alone_stays_within_half_a_state():
     corner = quiet_corner(exponential_ring())
     curve = model.error_curve(corner)
     assert len(curve) == 46 and curve[0][0] == 1.50 and curve[-1][0] == 1.95
-    # a 64-pulse read at 1.50 V counts about 25: one count is about 4 %, 27 mV at 1.5 / V
+    # a 64-pulse read at 1.50 V runs about 25.6 cycles and reads within half a state (0.05 cycles),
+    # 1.3 mV at 1.5 / V; the table's whole counts of 128 to 250 add up to a count more each
     for volts, window, pulsed in curve:
-        count = 256 * 0.1 * math.exp(1.5 * (volts - 1.5))
-        assert abs(pulsed) <= 1000 * 1.05 / (count * 1.5)
-        # the window counts five times more, with a table entry and the read each up to a count off
-        assert abs(window) <= 1000 * 2.1 / (5 * count * 1.5)
+        cycles = 256 * 0.1 * math.exp(1.5 * (volts - 1.5))
+        table_mv = 1000 / (5 * cycles * 1.5)
+        assert abs(pulsed) <= 1000 * 0.051 / (cycles * 1.5) + table_mv * 1.05
+        assert abs(window) <= 1000 * 0.051 / (5 * cycles * 1.5) + table_mv * 1.05
+
+
+def test_stop_places_the_phase_in_its_state():
+    ring = exponential_ring(phase=0.3, shares=UNEQUAL)
+    # 10.42 cycles from the preset: 10.12 past the first counted edge, so count 11, and 0.12 lies in
+    # state 1, which runs from 0.06 to 0.20
+    assert ring.stop(1.50, 10.42) == (11, 1)
+    assert ring.stop(1.50, 10.35) == (11, 0)
+    assert ring.stop(1.50, 10.29) == (10, 9)
+    assert ring.stop(1.50, 0.31) == (1, 0)
+
+
+def test_read_cycles_follow_the_host_weights(monkeypatch):
+    ring = exponential_ring(f150_ghz=0.1, shares=UNEQUAL)
+    # 1280 ns at 10 ns is 128 cycles: 127.66 past the first edge, so count 128 with 0.66 in state 6
+    # (0.60 to 0.69); with the host's equal weights that reads 128 + 0.65 - 0.66 = 127.99
+    assert model.host_cycles(ring, 1.50, 1280) == pytest.approx(127.99, abs=1e-9)
+    # with the ring's own weights the host reads the middle of state 6 instead
+    monkeypatch.setattr(host, "STATE_WEIGHTS", UNEQUAL)
+    assert model.host_cycles(ring, 1.50, 1280) == pytest.approx(128 + 0.60 + 0.045 - 0.66, abs=1e-9)
+
+
+def worst_phase_error(ring):
+    """Largest host cycles less true cycles over stops every thousandth of a period (10 ns period)."""
+    return max(abs(model.host_cycles(ring, 1.50, (128 + step / 1000) * 10) - (128 + step / 1000))
+               for step in range(1000))
+
+
+def test_state_weight_spread_is_a_read_error():
+    # equal states read within half a state; the unequal ring's state 1 runs from 0.06 to 0.20 of a
+    # period, which the host's equal weights read as 0.15, so a stop at 0.06 reads 0.09 high
+    assert worst_phase_error(exponential_ring()) == pytest.approx(0.05, abs=0.002)
+    assert worst_phase_error(exponential_ring(shares=UNEQUAL)) == pytest.approx(0.09, abs=0.002)
+    assert model.state_weight_error(exponential_ring(shares=UNEQUAL), (1.50, 1.95)) == pytest.approx(0.04)
 
 
 def test_a_high_tap_reads_low():
@@ -109,6 +175,72 @@ def test_a_long_pulse_reads_high():
     assert all(after[1] == before[1] for before, after in zip(plain, long))
 
 
+def test_a_read_between_levels_takes_the_worse_neighbour_in_either_order():
+    ring = exponential_ring(f150_ghz=10)
+    levels = (1.50, 1.70, 1.95)
+    low_first = model.error_curve(quiet_corner(ring, pulse_levels=levels, pulse_errors=[40.0, 0.0, 0.0]))
+    high_first = model.error_curve(quiet_corner(ring, pulse_levels=levels, pulse_errors=[0.0, 40.0, 0.0]))
+    reading = {volts: pulsed for volts, _, pulsed in low_first}
+    other = {volts: pulsed for volts, _, pulsed in high_first}
+    long_mv = 1000 * math.log(1.01) / 1.5
+    # between 1.50 and 1.70 V the 40 ps side wins whichever level holds it
+    assert reading[1.60] == pytest.approx(long_mv, abs=0.3)
+    assert other[1.60] == pytest.approx(long_mv, abs=0.3)
+    # above 1.70 V only the second order has 40 ps on a neighbour
+    assert abs(reading[1.80]) < 0.3
+    assert other[1.80] == pytest.approx(long_mv, abs=0.3)
+    # on a sampled level only its own error counts
+    assert abs(reading[1.70]) < 0.3
+
+
+def test_neighbours_of_a_point():
+    assert model.neighbours([1.5, 1.7, 1.95], [1, 2, 3], 1.6) == [1, 2]
+    assert model.neighbours([1.5, 1.7, 1.95], [1, 2, 3], 1.7) == [2]
+    assert model.neighbours([1.5, 1.7, 1.95], [1, 2, 3], 1.4) == [1]
+    assert model.neighbours([1.5, 1.7, 1.95], [1, 2, 3], 2.0) == [3]
+
+
+def test_pulse_slope_cancels_a_one_time_offset():
+    # 30 ps a pulse at a 5 ns period is 0.006 counts a pulse; a train of n pulses against its window
+    # holds n - 1 of them, and a one-time offset of 0.2 counts, which 12 pulses divided by 11 would
+    # have turned into 30 + 0.2 * 5000 / 11 = 121 ps
+    for offset in (0.2, -0.2, 0.0):
+        differences = [3 * 0.006 + offset, 15 * 0.006 + offset]
+        error, found = model.pulse_slope((4, 16), differences, 5.0)
+        assert error == pytest.approx(30.0, abs=1e-9)
+        assert found == pytest.approx(offset - 0.006, abs=1e-12)
+    # a negative error keeps its sign, and the trains may come in either order of length only as
+    # (short, long)
+    assert model.pulse_slope((4, 16), [-0.018, -0.09], 5.0)[0] == pytest.approx(-30.0)
+    with pytest.raises(ValueError):
+        model.pulse_slope((16, 4), [0.09, 0.018], 5.0)
+    with pytest.raises(ValueError):
+        model.pulse_slope((4, 16), [0.0, 0.1], 0.0)
+
+
+def test_creep_reads_in_its_own_direction():
+    ring = exponential_ring(f150_ghz=10)
+    gained = model.error_curve(quiet_corner(ring, creep=0.5))
+    lost = model.error_curve(quiet_corner(ring, creep=-0.5))
+    plain = model.error_curve(quiet_corner(ring))
+    # half a count more on a 64-pulse read of 2560 cycles at 1.50 V is about +0.13 mV, and less reads low
+    assert gained[0][2] > plain[0][2] + 0.1
+    assert lost[0][2] < plain[0][2] - 0.1
+
+
+def test_drift_takes_the_worst_of_both_temperatures():
+    ring = exponential_ring(f150_ghz=10)
+    corner = quiet_corner(ring)
+    warm = exponential_ring(f150_ghz=10 * 1.02)
+    cold = exponential_ring(f150_ghz=10 / 1.03)
+    found = [model.worst_of(model.error_curve(corner, other)) for other in (warm, cold)]
+    # a ring 2 % fast reads about +13 mV, one 3 % slow about -20 mV: the worst is the cold one, negative
+    assert found[0] == pytest.approx(1000 * math.log(1.02) / 1.5, abs=0.5)
+    assert found[1] == pytest.approx(-1000 * math.log(1.03) / 1.5, abs=0.5)
+    assert max(found, key=abs) == found[1]
+    assert max(reversed(found), key=abs) == found[1]
+
+
 def test_worst_of_keeps_the_sign_in_either_order():
     assert model.worst_of([(1.5, 3.0, -7.0), (1.6, 5.0, 2.0)]) == -7.0
     assert model.worst_of([(1.6, 5.0, 2.0), (1.5, 3.0, -7.0)]) == -7.0
@@ -128,11 +260,15 @@ def test_agreement_takes_the_largest_difference_in_either_order():
 
 def test_ring_refuses_unusable_runs():
     with pytest.raises(ValueError):
-        model.Ring(LEVELS[:3], [5, 4, 3], [0.3] * 3)
+        model.Ring(LEVELS[:3], [5, 4, 3], [0.3] * 3, [EQUAL] * 3)
     with pytest.raises(ValueError):
-        model.Ring(LEVELS, [5] * 7 + [0], [0.3] * 8)
+        model.Ring(LEVELS, [5] * 7 + [0], [0.3] * 8, [EQUAL] * 8)
     with pytest.raises(ValueError):
-        model.Ring(tuple(reversed(LEVELS)), [5] * 8, [0.3] * 8)
+        model.Ring(tuple(reversed(LEVELS)), [5] * 8, [0.3] * 8, [EQUAL] * 8)
+    with pytest.raises(ValueError):
+        model.Ring(LEVELS, [5] * 8, [0.3] * 8, [EQUAL] * 7 + [[0.1] * 9])
+    with pytest.raises(ValueError):
+        model.Ring(LEVELS, [5] * 8, [0.3] * 8, [EQUAL] * 7 + [[0.2] + [0.1] * 9])
 
 
 # Simulation output
@@ -176,6 +312,66 @@ def test_log_without_the_count_fails(tmp_path, monkeypatch):
     runner = fake_runner(tmp_path, monkeypatch, "window_empty.log")
     with pytest.raises(bench.RunFailed):
         bench.window_counts(runner)
+
+
+def test_pulse_log_gives_the_slope(tmp_path, monkeypatch):
+    # trains of 4 and 16 pulses at 5 ns: 3.2 and 12.8 cycles of ring time, each 0.006 counts (30 ps)
+    # a pulse after the first and a one-time offset of 0.2 counts
+    runner = fake_runner(tmp_path, monkeypatch, "pulses_good.log")
+    errors, offsets = bench.pulse_errors(runner, exponential_ring())
+    assert len(errors) == len(bench.PULSE_LEVELS)
+    assert errors[0] == pytest.approx(30.0, abs=1e-6)
+    assert offsets[0] == pytest.approx(0.194, abs=1e-9)
+
+
+def test_garbled_pulse_log_fails(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "pulses_garbled.log")
+    with pytest.raises(ValueError):
+        bench.pulse_errors(runner, exponential_ring())
+
+
+def test_pulse_log_without_the_period_fails(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "pulses_no_period.log")
+    with pytest.raises(bench.RunFailed):
+        bench.pulse_errors(runner, exponential_ring())
+
+
+def pin_crossings(shares, periods=3, period=10.0, start=0.0):
+    """Crossings of the five phase pins of a ring whose states have the given shares."""
+    crossings, time, rising = [], start, {3: True, 4: False, 0: True, 1: False, 2: True}
+    for _ in range(periods):
+        for index in range(10):
+            pin = model.PIN_ORDER[index % 5]
+            crossings.append((time, pin, rising[pin]))
+            rising[pin] = not rising[pin]
+            time += shares[index] * period
+    return crossings
+
+
+def test_state_shares_from_the_phase_pins():
+    shares, codes = model.state_shares(pin_crossings(UNEQUAL), after=5.0)
+    assert shares == pytest.approx(UNEQUAL, abs=1e-12)
+    assert len(set(codes)) == 10 and codes[0] & 8
+    # the mean over periods of two different rings sits between them
+    mixed = pin_crossings(EQUAL, periods=2) + pin_crossings(UNEQUAL, periods=2, start=20.0)
+    shares, _ = model.state_shares(mixed, after=5.0)
+    assert shares[1] == pytest.approx((0.1 + 0.14) / 2, abs=1e-12)
+
+
+def test_phase_pins_out_of_order_fail():
+    crossings = pin_crossings(EQUAL)
+    time, pin, rising = crossings[13]
+    crossings[13] = (time, 2 if pin != 2 else 1, rising)
+    with pytest.raises(ValueError):
+        model.state_shares(crossings, after=5.0)
+    with pytest.raises(ValueError):
+        model.state_shares(pin_crossings(EQUAL)[:12], after=5.0)
+
+
+def test_bench_refuses_a_host_without_the_phase_read_out(monkeypatch):
+    monkeypatch.delattr(host, "fine_cycles")
+    with pytest.raises(bench.RunFailed):
+        bench.phase_interface()
 
 
 def test_stage_devices_come_from_the_schematic():
