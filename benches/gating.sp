@@ -145,6 +145,10 @@ end
 
 * Fraction of a cycle each ring had left, from its own enable rising on resume to the tap
 * buffer's Schmitt output, which flips as the tap crosses the trip point that the held code reads
+* Note that the held code leads this timing by the Schmitt stage's own delay, because a node
+* halted just past its trip point still flips its buffer. On the continuous ring at ff_hot and
+* 1.95 V the halt fell 0.491 of a period after the last counted edge and the resume agreed within
+* 0.004, but the code read state 5, which the ring bench starts at 0.512 there.
 foreach ring pulsed continuous
   let ring_rail = -1
   let ring_enable = -1
