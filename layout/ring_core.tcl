@@ -30,9 +30,8 @@ set path_fingers(-1) 20
 set path_fingers(1) 20
 set standard_threshold {xdr_p2 xdr_p3}
 
-# Two rows face a shared channel: NMOS below with their tops at y = 0, PMOS above with
-# their bottoms at y = channel. Gates of a column meet in the channel, except the hold
-# gates, whose gates face outwards onto the enable and enable_b lines.
+# The enable logic sits in two rows that face a shared channel: NMOS below with their tops
+# at y = 0, PMOS above with their bottoms at y = channel. Gates of a column meet in the channel.
 set channel 2.6
 set gap 0.5
 
@@ -40,20 +39,11 @@ proc is_n {name} {
     return [string match *_n* $name]
 }
 
-proc region {name} {
-    return [expr {[regexp {^x[hs]\d} $name] ? "ring" : "logic"}]
-}
-
 proc row_device {name} {
-    global width length standard_threshold gate_length stage_length nfet pfet pfet_standard
+    global width length standard_threshold gate_length nfet pfet pfet_standard
     set model [expr {[is_n $name] ? $nfet : [lsearch $standard_threshold $name] < 0 ? $pfet : $pfet_standard}]
-    if {[info exists length($name)]} {
-        set l $length($name)
-    } else {
-        set l [expr {[string match xs* $name] ? $stage_length : $gate_length}]
-    }
-    set side [expr {[is_n $name] != [string match xh* $name] ? "top" : "bottom"}]
-    return [device_info $model $width([regsub {^(x[hs])\d} $name {\1}]) $l 1 $side]
+    set l [expr {[info exists length($name)] ? $length($name) : $gate_length}]
+    return [device_info $model $width($name) $l 1 [expr {[is_n $name] ? "top" : "bottom"}]]
 }
 
 # Columns left to right, each NMOS and PMOS with its source and drain nets
@@ -68,16 +58,6 @@ set columns {
     {xdr_n2 {enable vss} xdr_p2 {enable vring}}
     {xdr_n3 {enable_pre enable_b} {} {}}
     {{} {} xdr_p3 {enable_pre enable_b}}
-}
-set held {hold0 hold1 hold2 tap hold4}
-foreach stage {0 1 2 3 4} {
-    set hold_nets [list out[expr {($stage + 4) % 5}] [lindex $held $stage]]
-    lappend columns [list xh${stage}_n $hold_nets xh${stage}_p $hold_nets]
-    if {$stage == 0} {
-        lappend columns {xs0_na {out0 nand_stack} xs0_pa {out0 vring}} {xs0_nb {nand_stack vss} xs0_pb {vring out0}}
-    } else {
-        lappend columns [list xs${stage}_n [list vss out$stage] xs${stage}_p [list vring out$stage]]
-    }
 }
 
 # Placement
@@ -96,19 +76,33 @@ foreach column $columns {
     }
     set x [expr {$x + $span + $gap}]
 }
-set row_right [expr {$x - $gap}]
+set ring_left $x
 
-# Rails: vss below the NMOS and vring above the PMOS, each one step lower for the ring
+# Rail paths, needed here for the width of the rails
+foreach side {-1 1} {
+    set path_info($side) [device_info $pfet_thick $width(path) $thick_length $path_fingers($side) bottom]
+}
+lassign [dict get $path_info(-1) outer] px1 py1 px2 py2
+set axis [expr {$ring_left + 5.0 + ($px2 - $px1)}]
+set row_right [expr {$axis + 15.0}]
+
+# Rails: vss below the NMOS and vring above the PMOS. The ring shares the vss rail and
+# has a vring rail of its own, lower down.
 foreach name [array names dev] {
     lassign [dict get $dev($name) outer] x1 y1 x2 y2
-    lappend edges([region $name],[is_n $name]) [expr {[is_n $name] ? $y1 : $y2}]
+    lappend edges([is_n $name]) [expr {[is_n $name] ? $y1 : $y2}]
 }
-foreach region {logic ring} {
-    set row_top($region) [tcl::mathfunc::max {*}$edges($region,0)]
-    set rail_y(vss,$region) [expr {[tcl::mathfunc::min {*}$edges($region,1)] - 0.4}]
-    set rail_y(vring,$region) [expr {$row_top($region) + 0.4}]
+set row_top [tcl::mathfunc::max {*}$edges(0)]
+set rail_y(vss,logic) [expr {[tcl::mathfunc::min {*}$edges(1)] - 0.4}]
+set rail_y(vring,logic) [expr {$row_top + 0.4}]
+
+# Ring levels from the vss rail up
+set base $rail_y(vss,logic)
+foreach {name offset} {enable 0.75 n_edge 1.05 track0 2.35 track1 2.8 track2 3.25 p_edge 4.6 enable_b 4.95 vring 5.55} {
+    set level($name) [expr {$base + $offset}]
 }
-set ring_left [lindex [dict get $dev(xh0_n) outer] 0]
+set rail_y(vss,ring) $base
+set rail_y(vring,ring) $level(vring)
 foreach net {vss vring} {
     set logic $rail_y($net,logic)
     set ring $rail_y($net,ring)
@@ -116,15 +110,14 @@ foreach net {vss vring} {
     line metal1 0.5 [expr {$ring_left - 0.5}] $logic [expr {$ring_left - 0.5}] $ring
     line metal1 0.5 [expr {$ring_left - 0.75}] $ring [expr {$row_right + 0.5}] $ring
 }
-rect nwell -0.3 [expr {$channel - 0.18}] [expr {$ring_left - 0.25}] [expr {$row_top(logic) + 0.18}]
-rect nwell [expr {$ring_left - 0.25}] [expr {$channel - 0.18}] [expr {$row_right + 0.3}] [expr {$row_top(ring) + 0.18}]
+rect nwell -0.3 [expr {$channel - 0.18}] [expr {$ring_left - 0.25}] [expr {$row_top + 0.18}]
 
 # Tap ties, rail drops, and a via on every source or drain that is not on a rail.
 # pin(net) collects x, y and the row of each via.
 foreach name [array names dev] {
     set is_n [is_n $name]
     set rail_net [expr {$is_n ? "vss" : "vring"}]
-    foreach found [tie_and_pins $dev($name) $nets($name) $rail_net $rail_y($rail_net,[region $name]) $is_n] {
+    foreach found [tie_and_pins $dev($name) $nets($name) $rail_net $rail_y($rail_net,logic) $is_n] {
         lassign $found net x y
         lappend pin($net) [list $x $y [expr {$is_n ? "n" : "p"}]]
     }
@@ -141,13 +134,13 @@ proc gate_of {name} {
 }
 
 # Straps inside a row between neighbouring columns
-foreach net {armed_stack enable_stack nand_stack mode_stack} {
+foreach net {armed_stack enable_stack mode_stack} {
     lassign $pin($net) a b
     line metal2 0.26 [lindex $a 0] [lindex $a 1] [lindex $b 0] [lindex $b 1]
 }
 
 # Columns whose NMOS and PMOS share a source or drain net
-foreach net {armed_n mode_n enable_mid enable_pre enable out0 out1 out2 out3 out4 hold0 hold1 hold2 tap hold4} {
+foreach net {armed_n mode_n enable_mid enable_pre enable} {
     foreach n [pins $net n] {
         foreach p [pins $net p] {
             if {abs([lindex $n 0] - [lindex $p 0]) < 0.01} {
@@ -160,7 +153,7 @@ foreach net {armed_n mode_n enable_mid enable_pre enable out0 out1 out2 out3 out
 # Gate links across the channel
 foreach column $columns {
     lassign $column n - p
-    if {$n ne {} && $p ne {} && ![string match xh* $n]} {
+    if {$n ne {} && $p ne {}} {
         lassign [gate_of $n] x y1
         lassign [gate_of $p] x y2
         line metal1 0.23 $x $y1 $x $y2
@@ -205,66 +198,244 @@ track mode_n metal3 1.3 xen_n2
 track enable_mid metal3 2.0 xdr_n1
 track enable_pre metal3 0.6 xdr_n2
 
-# Ring: each held node on first metal from its hold gates to the stage gates,
-# each stage output on second metal to the next hold gates
-foreach stage {0 1 2 3 4} {
-    set x1 [lindex [pins [lindex $held $stage] n] 0 0]
-    set x2 [lindex [gate_of [expr {$stage == 0 ? "xs0_na" : "xs${stage}_n"}]] 0]
-    via1 $x1 0.7
-    line metal1 0.23 $x1 0.7 $x2 0.7
+# Ring slices, drawn by hand. A slice is one stage with the hold gate after it, and the
+# stage drains share their diffusion with that hold gate, so a stage output has no wire
+# but a local interconnect strap from its NMOS to its PMOS. Each entry gives the stage,
+# its direction (1 when its held output is on the right) and the track of that output.
+# The order folds the ring, so that the held node closing it is as short as the others.
+set slices {{0 1 1} {4 -1 0} {1 1 1} {3 -1 0} {2 1 0}}
+set held {hold0 hold1 hold2 tap hold4}
+
+# Columns of a slice from its source end: kind, width, NMOS and PMOS width entries for
+# gates or nets for contacts, and the gate's net
+set slice_columns(inverter) {
+    {contact 0.29 vss vring}
+    {gate 0.45 xs_n xs_p input}
+    {drain 0.35 out out}
+    {hold 0.15 xh_n xh_p}
+    {contact 0.29 held held}
 }
-foreach net {out0 out1 out2 out3} {
-    track $net metal2 1.4
+set slice_columns(nand) {
+    {contact 0.29 vss out}
+    {gate 0.45 xs_nb xs_pb ring_run}
+    {contact 0.29 nand_stack vring}
+    {gate 0.45 xs_na xs_pa input}
+    {drain 0.35 out out}
+    {hold 0.15 xh_n xh_p}
+    {contact 0.29 held held}
 }
 
-# out4 closes the ring on fourth metal over the channel. On third metal it ran beside
-# enable and enable_b over the whole ring and picked up 0.7 and 1.2 fF from them.
-set x1 [lindex [pins out4 n] 0 0]
-set x2 [lindex [pins out4 n] end 0]
-foreach x [list $x1 $x2] {
-    via2 $x 1.9
-    centred metal3 $x 1.9 0.6 0.6
-    via3 $x 1.9
-}
-line metal4 0.3 [expr {$x1 - 0.15}] 1.9 [expr {$x2 + 0.15}] 1.9
-
-# A vss line on third metal between enable and enable_b along the ring keeps their
-# sidewall coupling down, tied to the vss rail left of the ring
-set x [expr {$ring_left - 0.25}]
-line metal3 0.3 $x 0.9 [expr {$x2 + 0.15}] 0.9
-via2 $x 0.9
-line metal2 0.2 $x 0.9 $x $rail_y(vss,ring)
-via1 $x $rail_y(vss,ring)
-
-# Enable lines: enable under the NMOS, enable_b over the PMOS, both over the same span.
-# They never run side by side, because coupling between them skews the hold gates.
-set line_x1 [expr {[lindex [pins enable n] 0 0] - 0.15}]
-set line_x2 [expr {[lindex [gate_of xh4_n] 0] + 0.15}]
-foreach net {enable enable_b} row {n p} offset {-0.03 0.03} {
-    set y [expr {[lindex [gate_of xh0_$row] 1] + $offset}]
-    foreach stage {0 1 2 3 4} {
-        set x [lindex [gate_of xh${stage}_$row] 0]
-        via1 $x $y 0.32 0.26
-        via2 $x $y
+proc diffusion {row x1 x2 height} {
+    global level
+    if {$row eq "n"} {
+        rect ndiff $x1 $level(n_edge) $x2 [expr {$level(n_edge) + $height}]
+    } else {
+        rect pdiff $x1 [expr {$level(p_edge) - $height}] $x2 $level(p_edge)
     }
+}
+
+# Contact cut of a column 0.17 wide, and its y range
+proc contact {row x height} {
+    global level
+    set y1 [expr {$row eq "n" ? $level(n_edge) + 0.06 : $level(p_edge) - $height + 0.06}]
+    set y2 [expr {$y1 + $height - 0.12}]
+    rect [expr {$row eq "n" ? "ndiffc" : "pdiffc"}] [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    return [list $y1 $y2]
+}
+
+# Gate contact with its first metal pad
+proc gate_contact {x y {pad_width 0.17} {pad_height 0.33}} {
+    centred polycont $x $y 0.17 0.17
+    centred locali $x $y $pad_width $pad_height
+    mcon $x $y
+}
+
+proc net_label {name x y} {
+    box [on_grid [expr {$x - 0.07}]]um [on_grid [expr {$y - 0.07}]]um [on_grid [expr {$x + 0.07}]]um [on_grid [expr {$y + 0.07}]]um
+    label $name c locali
+}
+
+proc strap {x y1 y2} {
+    rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+set x [expr {$ring_left + 2.0}]
+set ring_x1 $x
+set previous 0
+foreach slice $slices {
+    lassign $slice stage direction track
+    set kind [expr {$stage == 0 ? "nand" : "inverter"}]
+    set parts [expr {$direction > 0 ? $slice_columns($kind) : [lreverse $slice_columns($kind)]}]
+    set held_net [lindex $held [expr {($stage + 1) % 5}]]
+
+    # Two slices back to back share their source contact
+    if {$previous < 0 && $direction > 0} {
+        set x [expr {$x - 0.29}]
+    } elseif {$previous != 0} {
+        set x [expr {$x + 0.8}]
+    }
+    set previous $direction
+
+    # Gate heights of each row, and those of the columns between the gates
+    set heights {}
+    foreach part $parts {
+        lassign $part kind_of span n p
+        lappend heights [expr {$kind_of in {gate hold} ? [list $width($n) $width($p)] : {}}]
+    }
+    set count [llength $parts]
+    foreach part $parts index [lsearch -all $parts *] {
+        lassign $part kind_of span n p gate_net
+        set centre [expr {$x + $span / 2.0}]
+        foreach row {n p} side {0 1} {
+            set near [lmap i [list [expr {$index - 1}] [expr {$index + 1}]] {
+                expr {$i >= 0 && $i < $count && [lindex $heights $i] ne {} ? [lindex $heights $i $side] : 0}
+            }]
+            set height [expr {$kind_of in {gate hold} ? [lindex $heights $index $side] : max(0, [tcl::mathfunc::max {*}$near])}]
+
+            # A stage drain is full height next to its stage gate and steps down to the hold gate
+            if {$kind_of eq "drain"} {
+                set stage_side [expr {$direction > 0 ? $x : $x + $span}]
+                set step [expr {$stage_side + $direction * 0.27}]
+                diffusion $row $stage_side $step $height
+                diffusion $row $step [expr {$stage_side + $direction * $span}] [tcl::mathfunc::min {*}$near]
+                set contact_x [expr {$stage_side + $direction * 0.145}]
+            } else {
+                diffusion $row $x [expr {$x + $span}] $height
+                set contact_x $centre
+            }
+            set row_height($row) $height
+        }
+        set contact_net(n) $n
+        set contact_net(p) $p
+
+        switch $kind_of {
+            gate {
+                rect poly $x [expr {$level(n_edge) - 0.13}] [expr {$x + $span}] [expr {$level(p_edge) + 0.13}]
+                rect pmoshvt $x [expr {$level(p_edge) - $row_height(p)}] [expr {$x + $span}] $level(p_edge)
+                set gate_x($stage,$gate_net) $centre
+            }
+            hold {
+                rect poly $x $level(enable) [expr {$x + $span}] [expr {$level(n_edge) + $row_height(n) + 0.13}]
+                rect poly $x [expr {$level(p_edge) - $row_height(p) - 0.13}] [expr {$x + $span}] $level(enable_b)
+                rect pmoshvt $x [expr {$level(p_edge) - $row_height(p)}] [expr {$x + $span}] $level(p_edge)
+                foreach line {enable enable_b} {
+                    centred poly $centre $level($line) 0.33 0.33
+                    gate_contact $centre $level($line) 0.33 0.17
+                    lappend heads($line) $centre
+                }
+            }
+            default {
+                foreach row {n p} {
+                    set contact_name $contact_net($row)
+                    if {$contact_name eq "nand_stack"} {
+                        continue
+                    }
+                    lassign [contact $row $contact_x $row_height($row)] y1 y2
+                    if {$contact_name in {vss vring}} {
+                        strap $contact_x [expr {$row eq "n" ? $base : $y1 - 0.08}] [expr {$row eq "n" ? $y2 + 0.08 : $level(vring)}]
+                    }
+                }
+                if {$contact_net(n) eq $contact_net(p)} {
+                    strap $contact_x [expr {$level(n_edge) - 0.02}] [expr {$level(p_edge) + 0.02}]
+                    set strap_x($stage,$contact_net(n)) $contact_x
+                } elseif {$contact_net(p) eq "out"} {
+                    set far_out $contact_x
+                }
+            }
+        }
+        set x [expr {$x + $span}]
+    }
+
+    # The NAND's second PMOS drain reaches the out0 strap on local interconnect under the PMOS row
+    if {[info exists far_out]} {
+        strap $far_out $level(track1) [expr {$level(p_edge) + 0.02}]
+        rect locali [expr {min($far_out, $strap_x($stage,out)) - 0.085}] [expr {$level(track1) - 0.085}] \
+            [expr {max($far_out, $strap_x($stage,out)) + 0.085}] [expr {$level(track1) + 0.085}]
+        unset far_out
+    }
+    set held_x($held_net) $strap_x($stage,held)
+    net_label out$stage $strap_x($stage,out) $level(track1)
+    set held_track($held_net) $level(track$track)
+}
+set ring_x2 $x
+
+# ring_run's gate contact
+set ring_run_x $gate_x(0,ring_run)
+gate_contact $ring_run_x $level(track2)
+centred metal1 $ring_run_x $level(track2) 0.23 0.4
+
+# Held nodes: each runs on first metal from its strap to the next stage's gate. The short
+# ones are drawn out to the length of the longest, on whichever end is free of their track.
+foreach stage {0 1 2 3 4} {
+    set net [lindex $held $stage]
+    set link_ends($net) [lsort -real [list $held_x($net) $gate_x($stage,input)]]
+}
+set longest [tcl::mathfunc::max {*}[lmap net $held {expr {[lindex $link_ends($net) 1] - [lindex $link_ends($net) 0]}}]]
+foreach net $held {
+    lassign $link_ends($net) a b
+    set missing [expr {$longest - ($b - $a)}]
+    set clear 1
+    foreach other $held {
+        if {$other ne $net && $held_track($other) == $held_track($net) && [lindex $link_ends($other) 1] > $a - $missing - 0.45 && [lindex $link_ends($other) 0] < $a} {
+            set clear 0
+        }
+    }
+    set link_ends($net) [expr {$clear ? [list [expr {$a - $missing}] $b] : [list $a [expr {$b + $missing}]]}]
+}
+foreach stage {0 1 2 3 4} {
+    set net [lindex $held $stage]
+    set y $held_track($net)
+    line metal1 0.23 [lindex $link_ends($net) 0] $y [lindex $link_ends($net) 1] $y
+    mcon $held_x($net) $y
+    gate_contact $gate_x($stage,input) $y
+}
+
+# Each held node drops on second metal from its NMOS contact to a port on the bottom edge,
+# where its count buffer abuts
+foreach net $held {
+    set y [expr {$level(n_edge) + 0.21}]
+    mcon $held_x($net) $y
+    via1 $held_x($net) $y
+    line metal2 0.2 $held_x($net) $y $held_x($net) [expr {$base - 0.25}]
+}
+
+# Taps under the rails, and the ring's own well
+proc tap_strip {diffusion cut x1 x2 y} {
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect locali [expr {$x1 + 0.1}] [expr {$y - 0.12}] [expr {$x2 - 0.1}] [expr {$y + 0.12}]
+    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.5}]} {
+        centred $cut $x $y 0.17 0.17
+        centred viali $x $y 0.17 0.17
+    }
+}
+tap_strip psubdiff psubdiffcont [expr {$ring_x1 - 0.3}] [expr {$ring_x2 + 0.3}] $base
+tap_strip nsubdiff nsubdiffcont [expr {$ring_x1 - 0.3}] [expr {$ring_x2 + 0.3}] $level(vring)
+rect nwell [expr {$ring_x1 - 0.6}] [expr {$base + 3.0}] [expr {$ring_x2 + 0.6}] [expr {$level(vring) + 0.45}]
+
+# Enable lines: enable under the NMOS, enable_b over the PMOS, each on first metal along
+# its hold gates. They never run side by side, because coupling between them skews the hold
+# gates, so each comes from the drivers on third metal inside its own row and drops to the
+# ring left of the slices.
+set line_x1 [expr {[lindex [pins enable n] 0 0] - 0.15}]
+foreach net {enable enable_b} y {-1.3 3.9} jog {0.5 1.2} {
+    set jog [expr {$ring_left + $jog}]
     foreach p $pin($net) {
         lassign $p x py
         line metal2 0.2 $x $py $x $y
         via2 $x $y
     }
-    line metal3 0.3 $line_x1 $y $line_x2 $y
+    line metal3 0.3 $line_x1 $y [expr {$jog + 0.15}] $y
+    via2 $jog $y
+    line metal2 0.2 $jog $y $jog $level($net)
+    via1 $jog $level($net)
+    line metal1 0.26 $jog $level($net) [tcl::mathfunc::max {*}$heads($net)] $level($net)
 }
 
 # Rail paths
 # Path A left of the axis, path B mirrored on the right. In each pair the vring device lies
 # below the outer one, the two abut on one shared tap ring, and that ring and well are tied
 # to the common source. Even columns are the common source, odd columns vring or the rail.
-foreach side {-1 1} {
-    set path_info($side) [device_info $pfet_thick $width(path) $thick_length $path_fingers($side) bottom]
-}
-lassign [dict get $path_info(-1) outer] px1 py1 px2 py2
 set path_step [expr {$py2 - $py1 - 0.29}]
-set axis [expr {$ring_left + 5.0 + ($px2 - $px1)}]
 set guard_y [expr {$rail_y(vring,ring) + 1.4}]
 set path_y [expr {$guard_y + 2.6}]
 set path_top [expr {$path_y + $path_step + $py2 - $py1}]
@@ -428,8 +599,8 @@ set x [expr {$decap_x + $dx2 - 0.25}]
 line metal4 0.3 $x $decap_y $x $rail_y(vss,logic)
 stack $x $rail_y(vss,logic)
 
-# The guard ring joins the bottom plate's drop, clear of the ring
-set y [expr {$guard_y + 0.3}]
+# The guard ring joins the bottom plate's drop across the top of the PMOS row
+set y [expr {$rail_y(vring,logic) - 3.3}]
 via1 [expr {$guard_x1 + 0.3}] $y
 line metal2 0.3 $x $y [expr {$guard_x1 + 0.3}] $y
 via2 $x $y
@@ -447,12 +618,37 @@ pin_label aperture metal1 [lindex [gate_of xap_n1] 0] $channel_mid 6
 pin_label cal_run metal1 [lindex [gate_of xmd_n1] 0] $channel_mid 7
 pin_label meas_armed metal1 [lindex [gate_of xap_n2] 0] $channel_mid 8
 pin_label ring_preset metal1 [lindex [gate_of xmd_n2] 0] $channel_mid 9
-pin_label ring_run metal1 [lindex [gate_of xs0_nb] 0] $channel_mid 10
+pin_label ring_run metal1 $ring_run_x $level(track2) 10
 pin_label path_a_on metal3 [lindex $thick_pin(gate_path_a_on) 0 0] $gate_y 11
 pin_label path_b_gate metal3 $inner_b $gate_y 12
-foreach net $held stage {0 1 2 3 4} index {13 14 15 16 17} {
-    pin_label $net metal1 [lindex [gate_of [expr {$stage == 0 ? "xs0_na" : "xs${stage}_n"}]] 0] 0.7 $index
+foreach net $held index {13 14 15 16 17} {
+    pin_label $net metal2 $held_x($net) [expr {$base - 0.18}] $index
 }
 
 write_cell ring_core
+
+# Wiring capacitance of the ring nodes, from a capacitance-only extraction of the drawn cell
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice -o ring_core_wiring.spice
+set file [open ring_core_wiring.spice]
+foreach line [split [read $file] "\n"] {
+    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([afpn]?)} $line -> a b value unit]} {
+        set value [expr {$value * [dict get {a 1e-3 f 1 p 1e3 n 1e6 {} 1e15} $unit]}]
+        foreach net [list $a $b] {
+            set wiring($net) [expr {[info exists wiring($net)] ? $wiring($net) + $value : $value}]
+        }
+    }
+}
+close $file
+foreach net [concat {out0 out1 out2 out3 out4} $held] {
+    if {![info exists wiring($net)]} {
+        error "no extracted capacitance on $net"
+    }
+    puts [format "wiring %-5s %.2f fF" $net $wiring($net)]
+}
 quit -noprompt
