@@ -295,7 +295,7 @@ def figures(measured, folder=None):
     corner = measured.corner()
     curve = model.error_curve(corner)
     static = model.worst_of(curve)
-    drift = max((model.worst_of(model.error_curve(corner, other)) for other in measured.drift_rings), key=abs)
+    drift = model.worst_of([row for other in measured.drift_rings for row in model.error_curve(corner, other)])
     model_counts = [corner.expected_count(level) for level in AGREEMENT_LEVELS]
     agreement = model.agreement_pct(model_counts, measured.core_counts)
 

@@ -19,8 +19,9 @@ vheld held held_train pwl(0 0 {resume+hold-edge/2} 0 {resume+hold+edge/2} {vccd}
 xnow now out_now vring_now level vdda vccd ring_preset ring_run model_ring
 xheld held out_held vring_held level vdda vccd ring_preset ring_run model_ring
 
-* trtol=1 and reltol=1e-4 give the same creep with 20 ns and 100 ns steps over the hold (tt);
-* the default tolerances moved the phase of both rings by up to 0.12 of a cycle.
+* trtol=1 and reltol=1e-4 gave the same creep with 20 ns and 100 ns steps over the hold (tt),
+* where the default tolerances moved the phase of both rings by up to 0.12 of a cycle. Runs of
+* the same deck still differ by up to 0.06 counts (tt: +0.025 and -0.035).
 .option trtol=1 reltol=1e-4 klu
 
 .control

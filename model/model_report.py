@@ -185,9 +185,9 @@ def main(arguments):
                      "", "Worst read error from 1.50 to 1.95 V in 10 mV steps, in mV, with one term taken out at a time.",
                      ""] + terms_table(corners)
         sections += ["", "## State weights", "",
-                     "Share of a period in each held state from the ring runs' phase pins, against the host's fixed "
-                     "weights from tt. The host reads every corner with its own weights, so the difference is part "
-                     "of the read error.", ""] + states_table(logged)
+                     "Share of a period in each held state from the ring runs, with each phase bit taken at its "
+                     "count buffer's Schmitt stage, against the host's fixed weights from tt. The host reads every "
+                     "corner and level with those weights, so the difference is part of the read error.", ""] + states_table(logged)
         sections += ["", "## Taps", "", "The model's taps are 30 regulator copies at their operating point, each "
                      "with its own mismatch draw, loaded by a current sink at the running ring's mean current from "
                      "the same run. The taps rows run the regulator with the ring itself, 20 samples."

@@ -233,12 +233,18 @@ def test_drift_takes_the_worst_of_both_temperatures():
     corner = quiet_corner(ring)
     warm = exponential_ring(f150_ghz=10 * 1.02)
     cold = exponential_ring(f150_ghz=10 / 1.03)
-    found = [model.worst_of(model.error_curve(corner, other)) for other in (warm, cold)]
+    curves = [model.error_curve(corner, other) for other in (warm, cold)]
     # a ring 2 % fast reads about +13 mV, one 3 % slow about -20 mV: the worst is the cold one, negative
-    assert found[0] == pytest.approx(1000 * math.log(1.02) / 1.5, abs=0.5)
-    assert found[1] == pytest.approx(-1000 * math.log(1.03) / 1.5, abs=0.5)
-    assert max(found, key=abs) == found[1]
-    assert max(reversed(found), key=abs) == found[1]
+    assert model.worst_of(curves[0]) == pytest.approx(1000 * math.log(1.02) / 1.5, abs=0.5)
+    assert model.worst_of(curves[1]) == pytest.approx(-1000 * math.log(1.03) / 1.5, abs=0.5)
+    assert model.worst_of(curves[0] + curves[1]) == model.worst_of(curves[1])
+    assert model.worst_of(curves[1] + curves[0]) == model.worst_of(curves[1])
+
+
+def test_drift_goes_both_ways_within_the_temperature_range():
+    assert bench.drift_temperatures(27) == [67, -13]
+    assert bench.drift_temperatures(-40) == [0]
+    assert bench.drift_temperatures(125) == [85]
 
 
 def test_worst_of_keeps_the_sign_in_either_order():
