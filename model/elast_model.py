@@ -94,12 +94,12 @@ def neighbours(x, y, point):
     return [y[k], y[k + 1]]
 
 
-# Phase pins
+# Phase bits
 
 def state_shares(crossings, after=0.0):
-    """Ten state shares and codes of a running ring from its phase pins.
+    """Ten state shares and codes of a running ring from its five phase bits.
 
-    `crossings` holds (time, pin, rising) of the five pins. Every full period from a rise of phase[3]
+    `crossings` holds (time, bit, rising) of the five bits. Every full period from a rise of phase[3]
     at or after `after` to the next must pass the other nine crossings in rotation order. The shares
     are the mean over those periods, and each code has phase[k] as bit k."""
     events = sorted(crossings)
