@@ -30,11 +30,11 @@ COUNTED_PIN = 3
 
 # State shares of a period and the start offset from the preset state to the first counted edge,
 # timed at the count buffers' Schmitt outputs. Means of vring 1.50, 1.65, 1.80 and 1.95 V from the
-# ring bench at tt and 27 C on the schematic (signoff sim with --at temp=27), in the commit that
-# brought them in. No level's state middle lay more than 0.007 of a period from these, and the
-# offset ran from 0.299 to 0.323.
-STATE_WEIGHTS = (0.1081, 0.0958, 0.1246, 0.0834, 0.1087, 0.0838, 0.1286, 0.0744, 0.1087, 0.0839)
-START_OFFSET = 0.3113
+# ring bench at tt and 27 C on the extracted ring core and count buffers (signoff sim with
+# --at temp=27), in the commit that brought them in. No level's state middle lay more than 0.007
+# of a period from these, and the offset ran from 0.330 to 0.361.
+STATE_WEIGHTS = (0.0955, 0.1059, 0.1134, 0.0976, 0.0953, 0.0979, 0.1175, 0.0825, 0.0995, 0.0949)
+START_OFFSET = 0.3460
 
 
 def pchip_slopes(x, y):
@@ -120,12 +120,13 @@ def _check_weights(weights, start_offset):
         raise ValueError(f"start offset {start_offset} is not a fraction of a period")
 
 
-def end_fraction(code, weights=STATE_WEIGHTS):
+def end_fraction(code, weights=None):
     """Part of a period from the last counted edge to the held state's estimated place.
 
     A whole state gets its middle. A placed code gets its boundary, and where that boundary
     lies across the counted edge the counter has or has not yet seen it, as the phase3 bit says.
     """
+    weights = STATE_WEIGHTS if weights is None else weights
     _check_weights(weights, 0)
     index = state_of(code)
     k = int(index)
@@ -139,12 +140,14 @@ def end_fraction(code, weights=STATE_WEIGHTS):
     return boundary
 
 
-def fine_cycles(count, code, weights=STATE_WEIGHTS, start_offset=START_OFFSET):
+def fine_cycles(count, code, weights=None, start_offset=None):
     """Ring cycles of a read from its count and held phase code.
 
     The ring starts from the preset state, start_offset of a period before its first counted edge,
     so a run of T periods holds count - 1 + start_offset + W(k) + w(k)/2 of them.
     """
+    weights = STATE_WEIGHTS if weights is None else weights
+    start_offset = START_OFFSET if start_offset is None else start_offset
     _check_weights(weights, start_offset)
     if count < 0:
         raise ValueError(f"negative count {count}")

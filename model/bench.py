@@ -289,8 +289,9 @@ def phase_interface():
 def figures(measured, folder=None):
     """The model's figures at one corner, and its curves in `folder` when one is given."""
     phase_interface()
-    if list(host.STATE_CODES) != measured.codes:
-        raise RunFailed(f"the ring's phase codes {measured.codes} are not the host's {list(host.STATE_CODES)}")
+    host_codes = [sum(bit << pin for pin, bit in enumerate(code)) for code in host.STATE_CODES]
+    if host_codes != measured.codes:
+        raise RunFailed(f"the ring's phase codes {measured.codes} are not the host's {host_codes}")
     ring = measured.ring
     corner = measured.corner()
     curve = model.error_curve(corner)

@@ -12,6 +12,16 @@ import elast_host  # noqa: E402
 import gating_phase  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
+# State weights and start offset of the ring bench run that the log cases in tests/cases were
+# written against, so that their known answers hold whatever constants the host carries
+CASE_WEIGHTS = (0.1081, 0.0958, 0.1246, 0.0834, 0.1087, 0.0838, 0.1286, 0.0744, 0.1087, 0.0839)
+CASE_OFFSET = 0.3113
+
+
+@pytest.fixture
+def case_constants(monkeypatch):
+    monkeypatch.setattr(elast_host, "STATE_WEIGHTS", CASE_WEIGHTS)
+    monkeypatch.setattr(elast_host, "START_OFFSET", CASE_OFFSET)
 RISING = tuple(0.05 + 0.1 * k / 9 for k in range(10))
 RISING = tuple(weight / sum(RISING) for weight in RISING)
 FALLING = tuple(reversed(RISING))
@@ -142,7 +152,7 @@ def run_main(tmp_path, monkeypatch, text):
     return elast_host.main(["64", "static_error_mv:static:64:4"])
 
 
-def test_read_with_phase_pins_is_fine(tmp_path, monkeypatch, capsys):
+def test_read_with_phase_pins_is_fine(tmp_path, monkeypatch, capsys, case_constants):
     text = (CASES / "read_phase_run.log").read_text()
     assert run_main(tmp_path, monkeypatch, text) == 0
     fine = float(capsys.readouterr().out.split(" = ")[1])
@@ -235,7 +245,7 @@ def gating_run(tmp_path, monkeypatch, capsys, text):
             (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
 
 
-def test_gating_counts_unplaced_codes_and_fine_error(tmp_path, monkeypatch, capsys):
+def test_gating_counts_unplaced_codes_and_fine_error(tmp_path, monkeypatch, capsys, case_constants):
     printed = gating_run(tmp_path, monkeypatch, capsys, (CASES / "gating_phase_run.log").read_text())
     assert printed["holds_read"] == 128
     assert printed["unplaced_codes"] == 1
