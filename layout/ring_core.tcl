@@ -24,7 +24,7 @@ array set width {
 }
 set gate_length 0.15
 set stage_length 0.45
-array set length {xen_p1 0.19}
+array set length {xen_p1 0.15}
 set thick_length 0.5
 set path_fingers(-1) 20
 set path_fingers(1) 20

@@ -7,8 +7,9 @@
 * enable = (meas_armed and aperture) or cal_run or ring_preset, built as two NAND levels so that
 * each aperture edge passes one series pair and one single device and rise and fall track.
 * A pulsed ring gains part of a stage delay in every hold, because each stage output keeps
-* moving while its held input is frozen (170 ps a pulse at vring 1.50 V, tt, drawn core). The
-* slightly long hvt pull-up xen_p1 delays the window start by about as much, most at low vring.
+* moving while its held input is frozen. On the folded core the stage outputs carry little wire,
+* so the gain is small, and xen_p1 stays at minimum length. Its length is no smooth trim: the
+* hvt model changes bins at 0.18 um, and 0.19 um moved ss_cold at 1.50 V by about 200 ps.
 xap_n1 armed_n aperture armed_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ wide: little overdrive at vccd 1.62 V, -40 C
 xap_n2 armed_stack meas_armed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as xap_n1
 xap_p1 armed_n aperture vring vring sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the series pair
@@ -19,7 +20,7 @@ xmd_n1 mode_n cal_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xmd_n2 mode_n ring_preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xen_n1 enable_mid armed_n enable_stack vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ window end, trimmed with xen_p1
 xen_n2 enable_stack mode_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ as xen_n1
-xen_p1 enable_mid armed_n vring vring sky130_fd_pr__pfet_01v8_hvt w=1.03 l=0.19 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ aperture trim, set on the extracted core
+xen_p1 enable_mid armed_n vring vring sky130_fd_pr__pfet_01v8_hvt w=1.03 l=0.15 ad=0.299 as=0.299 pd=2.64 ps=2.64 $ aperture trim, set on the extracted core
 xen_p2 enable_mid mode_n vring vring sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static level
 
 * Hold gate drivers
