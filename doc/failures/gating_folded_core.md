@@ -12,7 +12,7 @@ Every figure is the gating testbench (128 pulses of 4 ns against one 512 ns wind
 |---|---|---|---|---|---|---|---|---|
 | step1 (unfolded core, buffers on every held node) | 1.5 | 1.03 / 0.19 | -55 (0.71) | -34 (0.31) | +76 (1.29) | +8 (0.22) | +3 (0.06) | +47 (1.39) |
 | t0 | 1.5 | 1.03 / 0.19 | -101 (1.53) | -172 (1.79) | -31 (0.61) | -14 (0.43) | -92 (2.57) | -13 (0.46) |
-| tA, tAf, tA95 | 1.5 | 1.03 / 0.15 | -8 (0.13) | +37 (0.38) | -4 (0.08) | -2 (0.07) | -67 (1.87) | not run |
+| tA, tAf, tA95 | 1.5 | 1.03 / 0.15 | -8 (0.13) | +37 (0.38) | -4 (0.08) | -2 (0.07) | -67 (1.87) | -25 (0.85) |
 | tB | 1.5 | 1.03 / 0.16 | not run | +37 (0.38) | not run | not run | not run | not run |
 | tC | 3 | 1.03 / 0.15 | not run | +55 (0.58) | not run | +0.5 (0.02) | -16 (0.45) | not run |
 | tD | 3.5 | 1.03 / 0.17 | +25 (0.38) | +55 (0.58) | not run | not run | not run | not run |
@@ -35,7 +35,7 @@ At ss_cold and 1.50 V the error stays near +55 ps over a wide range of trims (tC
 
 ## Kept
 
-We kept xap_n at 1.5 um and xen_p1 at 1.03/0.15 um (tA), which has the smallest worst error of the attempts with every run done and meets four of the six rows: -8, +37 and -4 ps at 1.50 V (tt, ss_cold, ff_hot) and -2 and -67 ps at tt and ss_cold at 1.95 V. Every count difference stays within 1.9 counts against 3. The ss_cold rows at both levels are still missed.
+We kept xap_n at 1.5 um and xen_p1 at 1.03/0.15 um (tA), the only trim with every corner run and the smallest worst error of those run at more than one corner. It meets three of the six rows: -8, +37 and -4 ps at 1.50 V (tt, ss_cold, ff_hot), and -2, -67 and -25 ps at 1.95 V. Every count difference stays within 1.9 counts against 3. The mismatch testbench at tt and 1.50 V gave -25.1, +2.5 and +2.8 ps over its three fixed-seed samples, so that row is missed by its first sample. The ss_cold rows at both levels and ff_hot at 1.95 V are missed too.
 
 ## Still open
 
