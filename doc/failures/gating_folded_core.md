@@ -35,7 +35,7 @@ At ss_cold and 1.50 V the error stays near +55 ps over a wide range of trims (tC
 
 ## Kept
 
-We kept xap_n at 1.5 um and xen_p1 at 1.03/0.15 um (tA), the only trim with every corner run and the smallest worst error of those run at more than one corner. It meets three of the six rows: -8, +37 and -4 ps at 1.50 V (tt, ss_cold, ff_hot), and -2, -67 and -25 ps at 1.95 V. Every count difference stays within 1.9 counts against 3. The mismatch testbench at tt and 1.50 V gave -25.1, +2.5 and +2.8 ps over its three fixed-seed samples, so that row is missed by its first sample. The ss_cold rows at both levels and ff_hot at 1.95 V are missed too.
+We kept xap_n at 1.5 um and xen_p1 at 1.03/0.15 um (tA), the better of the two trims run at every corner (t0 is the other). It meets three of the six rows: -8, +37 and -4 ps at 1.50 V (tt, ss_cold, ff_hot), and -2, -67 and -25 ps at 1.95 V. Every count difference stays within 1.9 counts against 3. The mismatch testbench at tt and 1.50 V gave -25.1, +2.5 and +2.8 ps over its three fixed-seed samples, so that row is missed by its first sample. The ss_cold rows at both levels and ff_hot at 1.95 V are missed too.
 
 ## Still open
 
