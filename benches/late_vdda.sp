@@ -68,7 +68,9 @@ cbus_phase1 phase1 0 100f
 cbus_phase0 phase0 0 100f
 
 * Whole-circuit runs are long, so they take a looser reltol, KLU and device bypass.
-.option reltol=3e-3 klu bypass=1
+* reltol 1e-2 with vntol 100 uV took a third off a run at tt with the five count buffers, and
+* moved the 16-cycle read by 0.01 mV
+.option reltol=1e-2 vntol=1e-4 abstol=1e-10 klu bypass=1
 
 .control
 set num_threads=1
