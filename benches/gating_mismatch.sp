@@ -47,13 +47,15 @@ vresume resume_source 0 pwl(0 0 {700n-edge/2} 0 {700n+edge/2} {vccd})
 xcontinuous window_source out_continuous vdda vccd ring_preset ring_run vring_continuous gating_case
 xpulsed pulsed_source out_pulsed vdda vccd ring_preset ring_run vring_pulsed gating_case
 
-.option trtol=1 reltol=1e-4 klu
+.option trtol=1 reltol=1e-3 klu
 
 .control
 set num_threads=1
 save v(vccd) v(out_continuous) v(out_pulsed) v(vring_continuous) v(vring_pulsed)
 * Step size is left to a tight truncation-error control, with at most 100 ps in the gaps.
-* A fixed 20 ps step read the per-pulse error 15 ps low at 1.50 V, tt.
+* A fixed 20 ps step read the per-pulse error 15 ps low at 1.50 V, tt. reltol 1e-3 halves the run
+* against 1e-4 with the five count buffers, and read 6 ps a pulse lower at tt and 1.50 V and 3 ps
+* lower at ff_hot and 1.95 V on the folded core.
 tran 10p 750n 0 100p
 let logic_rail = -1
 meas tran logic_rail find v(vccd) at=1n
