@@ -200,9 +200,9 @@ clone. These cases came out of that reading and of probes of the ring core at vr
        moving while its held input is frozen, and on the drawn core (2.2 to 6.6 fF on each
        stage output) this gain reached +170 ps a pulse at 1.50 V, tt. The window start is
        delayed by a slightly long hvt pull-up in the enable gate (1.03/0.19 um), trimmed on
-       the extracted core. Still open: +79 ps at 1.50 V, tt, and -56 ps at 1.95 V, ss_cold,
-       because the trims tried leave 80 to 100 ps between the corners. Closing it needs less
-       capacitance on the stage outputs or stages gated in their supply path.
+       the extracted core. The trims tried on that drawing left 80 to 100 ps between the
+       corners, so the core was folded for small stage outputs (V3), which leaves ss_cold at
+       both levels and ff_hot at 1.95 V open.
      - gating bench, rows gating_pulse_error_1v50 and gating_pulse_error_1v95, every corner,
        and the gating_mismatch copy (3 samples, 1.50 V, tt). Both open rows stand in the
        pending list.
@@ -305,3 +305,96 @@ Review of the plan for the drawn core, the model and the flow
      - wrong figures
      - Known-answer tests for the start phase, and for the threshold bench's false counts.
      - unit tests in CI, among them those of the flow reader and of the model.
+
+Review of the third landing and of the plan for the phase read-out
+-------------------------------------------------------------------
+
+Commit e514778 was read as netlists, benches, model, logic and flow, and its CI was run again on
+a clean clone. V1 to V4 below are the findings on the ring core, the read and the CI time. V5 to
+V11 (model checks, logic timing, a quiet first run) are not taken up here yet. P1 to P6 were
+found in the plan for the phase read-out, and P6 by a probe of the held nodes afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The Makefile started both configurations side by side, each as wide as the machine, so up
+       to 16 runs shared 8 cores and two gating runs passed their 15 minutes.
+     - blocks CI
+     - ``make signoff`` gives ring_core a quarter of the cores and elast the rest through
+       ``signoff run -j``, and the flow runs on one thread. The five count buffers made the
+       gating and whole-circuit runs about twice as long, so the gating decks now run at
+       reltol 1e-3 and the whole-circuit decks at reltol 1e-2 with vntol 100 uV, each change
+       measured against the tighter setting in the deck's comment.
+     - the README's bench minutes from the clean-clone sign-off.
+   * - V2
+     - A 64-aperture read resolves whole counts only, 14 to 25 mV each.
+     - blocks static_read_error
+     - Every held node drives a count buffer with its own phase output, phase[4:0] are pins, and
+       the host turns count and held state into cycles with one fixed set of state weights.
+     - ring bench (state codes, shares, start offset at every level and corner), droop, cal16
+       and late_vdda reads from fine counts, rows gating_unplaced_codes and
+       gating_fine_count_error, host tests in tests/test_phase.py.
+   * - V3
+     - The per-pulse error is not smooth in the rail and follows the stage outputs'
+       capacitance (2.3 to 6.6 fF on the drawn core).
+     - blocks static_read_error and the per-pulse rows
+     - The ring core is folded, with each stage's drains sharing a diffusion with the next hold
+       gate: 0.56 to 0.97 fF on every stage output. The window start was trimmed again. Still
+       open at ss_cold (+37 ps at 1.50 V, -67 ps at 1.95 V) and ff_hot at 1.95 V, with every
+       attempt in the failure note on the folded ring core.
+     - gating rows at every corner, ``make pulse-sweep`` at every 50 mV (not yet run on the
+       folded core, listed in the pending list).
+   * - V4
+     - The model's per-pulse term multiplied a one-time start or stop offset by about six.
+     - model figure wrong both ways
+     - The per-pulse term is the slope between trains of 4 and 16 pulses at eight levels, and a
+       read between two levels takes the worse neighbour.
+     - model bench prints pulse_error_ps at all eight levels; tests/test_model.py has a
+       one-time offset that cancels.
+   * - P1
+     - At ss_cold and 1.65 V a +162 ps per-pulse error alone costs 16.7 mV of a 64-pulse read.
+     - budget does not close
+     - The stage outputs carry about 1 fF (V3), and the model prices each term at its level and
+       corner.
+     - model bench, static_error_mv at every corner.
+   * - P2
+     - A hold-offset calibration through cal_run misses the aperture's trimmed path and ripples
+       vcal with every pulse.
+     - calibration wrong
+     - Set aside. The error is removed at its cause, the stage outputs' capacitance.
+     - none needed
+   * - P3
+     - 64-pulse trains at four levels would take one model run past its limit.
+     - blocks CI
+     - Short trains of 4 and 16 pulses (V4).
+     - the README's model minutes.
+   * - P4
+     - count + (k_end - k_preset)/10 drops the time already spent in the last state and the
+       measured start offset, so reads come out 1 to 3.5 mV low.
+     - every read biased low
+     - The host adds half of the last state's share and the measured start offset, as
+       count - 1 + S + W(k) + w(k)/2. The states are timed at the buffers' Schmitt outputs, so
+       a code read at the pins leads them by a Schmitt delay, which leaves the fine count up to
+       0.13 count high at tt and 1.50 V.
+     - row gating_fine_count_error at 1.50 and 1.95 V, every corner (pending), host tests.
+   * - P5
+     - phase[3] on a 100 fF host bus slows the counter's clock edges to about 1 ns at ss_cold.
+     - counter misses edges
+     - Each count buffer has a separate output stage for its phase pin, and the benches load
+       every phase pin with 100 fF.
+     - every bench that places the ring, and the ring frequency row.
+   * - P6
+     - Two adjacent stages are often in transition at once, and their buffers can read out of
+       order, which gives a code with three equal neighbour pairs.
+     - read refused or wrong
+     - The host places such a code on the boundary between its two neighbouring states and
+       refuses any other code.
+     - row gating_unplaced_codes over all 128 holds at 1.50 and 1.95 V, every corner (pending),
+       host tests of a placed and an invalid code.

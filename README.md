@@ -2,15 +2,15 @@
 
 ELAST reads the 1.8 V core rail of a SKY130 motor-control chip during PWM switching edges. A gated ring oscillator runs from the rail while an aperture pulse is high, and a ripple counter counts its cycles. Transmission gates inside the ring hold every stage input mid-transition while the aperture is low, so phase accumulates across many short pulses and a train of 4 ns apertures reads like one continuous window. This is the gated oscillator with intermediate voltage preservation of Ogasahara, Hashimoto and Onoye ("Dynamic Supply Noise Measurement Circuit Composed of Standard Cells Suitable for In-Site SoC Power Integrity Verification", sections II.A and II.B).
 
-At power-up the sequencer switches the ring onto a regulated calibration rail (vcal), counts 64 clock cycles (or 16) at 1.50, 1.65, 1.80 and 1.95 V, and stores the four counts. A read is the count of a pulse train. The host scales it to the calibration window, corrects it for the ring's start phase (every read starts from the same preset phase, and the first counted edge comes about a third of a period in) and inverts the table by monotone cubic interpolation in ln(count) against voltage (`host/elast_host.py`).
+At power-up the sequencer switches the ring onto a regulated calibration rail (vcal), counts 64 clock cycles (or 16) at 1.50, 1.65, 1.80 and 1.95 V, and stores the four counts. A read is the count of a pulse train together with the held state of the ring. Every held node drives a count buffer, and the five phase pins tell which of the ten states of a period the halted ring sits in, so a read resolves a tenth of a cycle rather than a whole one. The host turns count and state into ring cycles (every read starts from the same preset state, and the first counted edge comes about a third of a period in), scales them to the calibration window and inverts the table by monotone cubic interpolation in ln(count) against voltage (`host/elast_host.py`).
 
 ```
  vmon ──┤path A├──┐                                     ┌──────────────────────┐
                   ├─ vring ── ring_core ── count_buffer ─► dlclkp ─► dfrbp ─►   │ elast_logic
- vcal ──┤path B├──┘  (NAND, 4 inverters,    (vring to vccd,  (kit cells,        │ (sequencer, counter
-   ▲                  hold gates, enable      Schmitt input)   transistor level) │  bits 11..1, table)
-   │                  gate ◄── aperture pin, mode levels                         └──────────────────────┘
-   │
+ vcal ──┤path B├──┘  (NAND, 4 inverters,    (on tap, and   (kit cells,          │ (sequencer, counter
+   ▲                  hold gates, enable      one on each    transistor level)   │  bits 11..1, table)
+   │                  gate ◄── aperture pin,  held node) ──► phase[4:0]         └──────────────────────┘
+   │                  mode levels)
  regulator: soft start ─► ota ─► PMOS pass ─► vcal ─► tap_string (res_high_po, tap switches) ─► ota
  vref 1.2 V, ibias 10 uA         level shifters vccd ─► vdda: path A, path B, regulator enable, taps
  vdda-present detector ─► and2b with rst_n ─► reset of elast_logic
@@ -151,11 +151,17 @@ The planted faults rerun their rows afterwards. fault_circuit_model reruns the m
 
 ## Layout
 
-The ring core and the count buffer are drawn by `layout/ring_core.tcl` and `layout/count_buffer.tcl`, which place the kit's generated devices by hand and draw every wire, with the drawing helpers they share in `layout/devices.tcl` (`make layout` writes the GDS under `build/layout/`). Two rows face a 2.6 um channel, NMOS below and PMOS above, and each ring stage is one column of hold gate, dummy load and stage, so every stage is wired alike. enable and enable_b run along the two outer edges with a vss line between them over the ring, paths A and B are mirrored about one axis in a vss guard ring above the ring, and the vring MIM capacitor sits over the enable logic. Every device width is one entry of a table at the top of the script.
+The ring core and the count buffer are drawn by `layout/ring_core.tcl` and `layout/count_buffer.tcl`, which place the kit's generated devices by hand and draw every wire, with the drawing helpers they share in `layout/devices.tcl` (`make layout` writes the GDS under `build/layout/`). Each ring stage and the hold gate after it are one slice, drawn in the script, in which the stage's drains and the hold gate share one diffusion, so a stage output has no wire of its own. The five slices are folded in the order 0, 4, 1, 3, 2, so the node that closes the ring is as short as the others, and each held node runs on first metal to the next stage's gate, the short ones lengthened to match the longest. Every held node drops on second metal to a port on the bottom edge, where its count buffer is wired. enable runs below the NMOS row and enable_b above the PMOS row, so they never run side by side. Paths A and B are mirrored about one axis in a vss guard ring above the ring, and the vring MIM capacitor sits over the enable logic.
 
-Both cells are signed off as drawn. `signoff/ring_core.toml` checks DRC, LVS and the capacitance-only extraction and runs the gating bench on the extracted core at every corner, and `signoff/elast.toml` simulates the extracted ring core and count buffer in every bench. The other blocks are still schematics with estimated wire loads. The planted layout fault draws path B with 18 fingers where path A has 20, and LVS catches it.
+The layout log (`build/layout/ring_core.log`) prints the wiring capacitance of every stage output and held node from Magic's own capacitance-only extraction, which `signoff extract` matches within 0.02 fF:
 
-The capacitance-only extraction of a00562f's layout (`signoff extract`, summed a net at a time) puts 2.3 to 3.6 fF of wiring on the stage outputs (6.1 fF on out4, which closes the ring) and 2.7 to 3.6 fF on each held node, where the schematic had assumed 1 fF. The drawn ring therefore runs at about three quarters of the first schematic's frequency, and each hold gains more phase (see the failure note on the per-pulse error on the extracted ring core).
+| Net | Wiring |
+|---|---|
+| out0 (the NAND, with a second drain strap) | 0.97 fF |
+| out1 to out4 | 0.56 fF |
+| hold0, hold1, hold2, tap, hold4 | 1.84, 1.99, 1.99, 1.77, 1.99 fF |
+
+The drawing before the fold put 2.3 to 3.6 fF on the stage outputs and 6.1 fF on out4. Both cells are signed off as drawn. `signoff/ring_core.toml` checks DRC, LVS and the capacitance-only extraction and runs the gating bench on the extracted core at every corner, and `signoff/elast.toml` simulates the extracted ring core and count buffers in every bench. The other blocks, and the wiring between the core and its five buffers (0.5 fF a held node in `spice/ring_readout.spice`), are still schematics with estimated wire loads. The planted layout fault draws path B with 18 fingers where path A has 20, and LVS catches it.
 
 ![Ring core layout](doc/ring_core_layout.png)
 

@@ -13,10 +13,10 @@ The count-to-voltage curve moves with process and temperature, so ELAST calibrat
 ```
  vmon ──┤path A├──┐                                     ┌──────────────────────┐
                   ├─ vring ── ring_core ── count_buffer ─► dlclkp ─► dfrbp ─►   │ elast_logic
- vcal ──┤path B├──┘  (NAND, 4 inverters,    (vring to vccd,  (kit cells,        │ (sequencer, counter
-   ▲                  hold gates, enable      Schmitt input)   transistor level) │  bits 11..1, table)
-   │                  gate ◄── aperture pin, mode levels                         └──────────────────────┘
-   │
+ vcal ──┤path B├──┘  (NAND, 4 inverters,    (on tap, and   (kit cells,          │ (sequencer, counter
+   ▲                  hold gates, enable      one on each    transistor level)   │  bits 11..1, table)
+   │                  gate ◄── aperture pin,  held node) ──► phase[4:0]         └──────────────────────┘
+   │                  mode levels)
  regulator: soft start ─► ota ─► PMOS pass ─► vcal ─► tap_string (res_high_po, tap switches) ─► ota
  vref 1.2 V, ibias 10 uA         level shifters vccd ─► vdda: path A, path B, regulator enable, taps
  vdda-present detector ─► and2b with rst_n ─► reset of elast_logic
@@ -87,24 +87,21 @@ A read goes as follows:
 1. After cal_done, read the four table entries through table_select and table_count.
 2. With aperture low, pulse count_clear. The clear is synchronised (two cycles), then presets the ring phase and re-arms the aperture four cycles later. Apertures before that are not counted. The droop testbench leaves 320 ns from the rising edge of count_clear to its first aperture.
 3. Send the aperture train, for example 64 pulses of 4 ns, each placed on the PWM edge of interest. The ring runs only while aperture is high.
-4. With aperture low, read count.
-5. Turn the count into volts on the host (`host/elast_host.py`, read_voltage).
+4. With aperture low, read count and phase[4:0].
+5. Turn count and phase into volts on the host (`host/elast_host.py`, fine_cycles and read_voltage).
 
-The table counts a free-running ring over the whole window, while a read starts from the preset phase and its first counted edge comes a fraction p of a period after the ring starts. A ring time T then counts T/P - p + 1/2 on average (P is the ring period), so the host adds p - 1/2 to the count before scaling it. The ring bench in the clean-clone sign-off of 9da996f gave p from 0.32 to 0.38 over every corner, rail level and temperature end (extracted ring core and count buffer), and the host uses 0.34. The corrected count is scaled to the calibration window and the table is inverted by monotone cubic interpolation of the tap voltage (scaled by vref/1.2) against ln(count). Beyond 1.50 and 1.95 V the host extends the curve by straight lines.
+The halted ring holds more than its count. Each of the five held nodes sits on one side of its stage's threshold, and a five-stage ring passes ten states a period, so the phase pins name the state k from 0 to 9 in which the ring stopped (state 0 begins with the counted edge, and the preset leaves state 7). The host gives each state its part of a period, W(k) for the states before it and w(k) for the state itself, and turns a read into ring cycles as
 
-As an example we take the 0 ns droop read of the droop bench at tt in the clean-clone sign-off of 9da996f (extracted ring core and count buffer, other blocks schematic, logic in d_cosim). The 64-cycle table holds 144, 198, 250 and 301 counts for 1.50, 1.65, 1.80 and 1.95 V, vref is 1.200 V, and 64 apertures of 4 ns counted 48.
+    cycles = count - 1 + S + W(k) + w(k)/2
 
-1. The corrected count is 48 + 0.34 - 0.5 = 47.84.
-2. Scaled to the window it is 47.84 x (64 x 20 ns) / (64 x 4 ns) = 239.2.
-3. ln 239.2 = 5.477 lies between ln 198 = 5.288 and ln 250 = 5.521, so the read lies between 1.65 and 1.80 V, and the cubic gives 1.7687 V.
+where S is the part of a period from the preset to the first counted edge. The last state gets half of its share, because the time already spent in it is unknown. A code in which two stages in transition read out of order (three equal neighbour pairs instead of one) is placed on the boundary between its two neighbouring states, and any other code is refused. W, w and S are one fixed set from the ring bench at tt on the extracted core (host constants STATE_WEIGHTS and START_OFFSET). A host that reads no phase can use whole_cycles(count) = count + S - 1/2, the mean of the same expression over the states, at about ten times the quantization.
 
-The rail's mean over the aperture was 1.7685 V, so the read is 0.29 mV high, which is the figure of row droop_0ns. Without the start-phase correction the same count reads 1.7711 V, 2.6 mV high. One count of this read is worth about 14 mV.
+| State | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| phase[0:4] | 01011 | 01010 | 11010 | 10010 | 10110 | 10100 | 10101 | 00101 | 01101 | 01001 |
+| share of a period | 0.0955 | 0.1059 | 0.1134 | 0.0976 | 0.0953 | 0.0979 | 0.1175 | 0.0825 | 0.0995 | 0.0949 |
 
-```python
-from elast_host import read_voltage
-
-read_voltage(48, [144, 198, 250, 301], window_cycles=64, pulses=64, pulse_ns=4.0, vref=1.2)  # 1.7687
-```
+S is 0.346. The cycles are then scaled to the calibration window and the table is inverted by monotone cubic interpolation of the tap voltage (scaled by vref/1.2) against ln(count). Beyond 1.50 and 1.95 V the host extends the curve by straight lines. The table itself holds whole counts of a free-running ring over the window, 98 to 330 of them, so its quantization is now the larger term.
 
 ### Read time
 
