@@ -261,26 +261,25 @@ def test_gating_pin_between_the_rails_is_unplaced(tmp_path, monkeypatch, capsys)
     assert printed["unplaced_codes"] == 2
 
 
-def test_gating_missing_hold_bit_fails(tmp_path, monkeypatch):
-    text = (CASES / "gating_phase_run.log").read_text().replace("hold100_phase4", "hold100_phaseX")
+def gating_fails(tmp_path, monkeypatch, *replacements):
+    text = (CASES / "gating_phase_run.log").read_text()
+    for old, new in replacements:
+        assert old in text
+        text = text.replace(old, new)
     (tmp_path / "run.log").write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         gating_phase.main()
+
+
+def test_gating_missing_hold_bit_fails(tmp_path, monkeypatch):
+    gating_fails(tmp_path, monkeypatch, ("hold100_phase4", "hold100_phaseX"))
 
 
 def test_gating_garbled_log_fails(tmp_path, monkeypatch):
-    text = (CASES / "gating_phase_run.log").read_text().replace("resume_fraction_pulsed = ", "resume_fraction_pulsed = 0.x")
-    (tmp_path / "run.log").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        gating_phase.main()
+    gating_fails(tmp_path, monkeypatch, ("resume_fraction_pulsed = ", "resume_fraction_pulsed = 0.x"))
 
 
 def test_gating_unplaceable_end_code_fails(tmp_path, monkeypatch):
-    text = (CASES / "gating_phase_run.log").read_text()
-    text = text.replace("end_pulsed_phase1 = 0", "end_pulsed_phase1 = 1").replace("end_pulsed_phase4 = 0", "end_pulsed_phase4 = 1")
-    (tmp_path / "run.log").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        gating_phase.main()
+    gating_fails(tmp_path, monkeypatch, ("end_pulsed_phase1 = 0", "end_pulsed_phase1 = 1"),
+                 ("end_pulsed_phase4 = 0", "end_pulsed_phase4 = 1"))
