@@ -78,7 +78,7 @@ Calibration starts when rst_n is released and needs no action from the host. The
 | cal_done rises | 173 | 365 |
 | cal_done, at most, after rst_n rises | 3.48 us | 7.32 us |
 
-In the clean-clone sign-off of 9da996f the cal16 bench gave cal_done 3.48 us after the release at every corner (row calibration_time_16, extracted ring core and count buffer, other blocks schematic, logic in d_cosim), and the droop bench gave 7.32 us with the 64-cycle window at tt. The stored counts can be read at any time after cal_done through table_select and table_count.
+In the clean-clone sign-off of a73dfa3 the cal16 bench gave cal_done 3.48 us after the release at every corner (row calibration_time_16, extracted ring core and count buffers, other blocks schematic, logic in d_cosim), and the droop bench gave 7.32 us with the 64-cycle window at tt. The stored counts can be read at any time after cal_done through table_select and table_count.
 
 ## Reading the rail
 
@@ -101,11 +101,26 @@ where S is the part of a period from the preset to the first counted edge. The l
 | phase[0:4] | 01011 | 01010 | 11010 | 10010 | 10110 | 10100 | 10101 | 00101 | 01101 | 01001 |
 | share of a period | 0.0955 | 0.1059 | 0.1134 | 0.0976 | 0.0953 | 0.0979 | 0.1175 | 0.0825 | 0.0995 | 0.0949 |
 
-S is 0.346. The cycles are then scaled to the calibration window and the table is inverted by monotone cubic interpolation of the tap voltage (scaled by vref/1.2) against ln(count). Beyond 1.50 and 1.95 V the host extends the curve by straight lines. The table itself holds whole counts of a free-running ring over the window, 98 to 330 of them, so its quantization is now the larger term.
+S is 0.346. The cycles are then scaled to the calibration window and the table is inverted by monotone cubic interpolation of the tap voltage (scaled by vref/1.2) against ln(count). Beyond 1.50 and 1.95 V the host extends the curve by straight lines. The table itself holds whole counts of a free-running ring over the window (152 to 315 at tt), so its quantization is now the larger term.
+
+As an example we take the 0 ns droop read of the droop bench at tt in the clean-clone sign-off of a73dfa3 (extracted ring core and count buffers, other blocks schematic, logic in d_cosim). The 64-cycle table holds 152, 208, 263 and 315 counts for 1.50, 1.65, 1.80 and 1.95 V, vref is 1.200 V, and 64 apertures of 4 ns counted 51 with phase[0:4] = 01011, which is state 0.
+
+1. The ring ran 51 - 1 + 0.346 + 0.0955/2 = 50.394 cycles.
+2. Scaled to the window that is 50.394 x (64 x 20 ns) / (64 x 4 ns) = 251.97.
+3. ln 251.97 = 5.529 lies between ln 208 = 5.338 and ln 263 = 5.572, so the read lies between 1.65 and 1.80 V, and the cubic gives 1.7695 V.
+
+The rail's mean over the aperture was 1.7684 V, so the read is 1.1 mV high, which is the figure of row droop_0ns. The whole-count path gives 51 + 0.34 - 0.5 = 50.84 cycles and reads 1.7757 V, 7.3 mV high. One count of this read is worth about 14 mV, and one state about 1.4 mV.
+
+```python
+from elast_host import fine_cycles, read_voltage
+
+cycles = fine_cycles(51, (0, 1, 0, 1, 1))
+read_voltage(cycles, [152, 208, 263, 315], window_cycles=64, pulses=64, pulse_ns=4.0, vref=1.2)  # 1.7695
+```
 
 ### Read time
 
-count must be read within 300 us of the count_clear that started the read, because the held phase creeps with leakage while the ring waits between apertures. At ff_hot the creep bench gave 0.092 count over one 300 us hold and -0.00006 count over a 10 us gap (rows hold_creep_read and hold_creep_gap, clean-clone sign-off of 9da996f, extracted ring core and count buffer). A 64-aperture read therefore allows apertures up to about 4.6 us apart. A slower PWM must read fewer apertures or accept more creep, which grows linearly with the time.
+count must be read within 300 us of the count_clear that started the read, because the held phase creeps with leakage while the ring waits between apertures. At ff_hot the creep bench gave 0.113 count over one 300 us hold and 0.006 count over a 10 us gap (rows hold_creep_read and hold_creep_gap, clean-clone sign-off of a73dfa3, extracted ring core and count buffers). A 64-aperture read therefore allows apertures up to about 4.6 us apart. A slower PWM must read fewer apertures or accept more creep, which grows linearly with the time.
 
 ## Pin rules
 
@@ -121,33 +136,33 @@ count must be read within 300 us of the count_clear that started the read, becau
 
 The table is written by `doc/tables.py` from a sign-off run, one row for each row of the specification and of our own, whether met, missed or not yet measured. The Source column says what was simulated. The table that signoff writes labels every figure of the models configuration "on the schematic", but the cell netlists of the run show that every bench which lists the ring core and count buffer simulated them extracted (capacitance only), so the column is taken from those netlists. Rows marked open stand in the pending list with their reason.
 
-<!-- Generated by doc/tables.py from the clean-clone sign-off of 9da996f. Edit the script, not this table. -->
+<!-- Generated by doc/tables.py from the clean-clone sign-off of a73dfa3. Edit the script, not this table. -->
 
-Figures from the clean-clone sign-off of 9da996f, the worst over every corner and sample of a row.
+Figures from the clean-clone sign-off of a73dfa3, the worst over every corner and sample of a row.
 
 | Parameter | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Static read error after same-corner calibration, 64-cycle window, taps at mean + 3 sigma (model) | at most 25 mV | 28.47 mV | ff_hot | missed, open (`elast:spec:static_read_error` in the pending list) | model |
-| Static read error, stretch goal (model) | at most 15 mV | 28.47 mV | ff_hot | missed, stretch | model |
-| Read error after a 40 C change since calibration, stretch goal (model) | at most 30 mV | 62.25 mV | ff_hot | missed, stretch | model |
-| Model 64-cycle counts at 1.50, 1.80 and 1.95 V against the ring core's (extracted once drawn) | at most 1 % | 0.5562 % | ss_cold | met | model |
-| 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference (ring core, extracted once drawn) | at most 3 counts | 1.478 counts | ss_cold | met | extracted ring core and count buffer |
-| Ring frequency with its rail at 1.95 V, at both ends of the temperature range | at most 500 MHz | 294.9 MHz | ff_hot, -40 C | met | extracted ring core and count buffer |
-| 1.50 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +9.799 mV | ss_cold, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.65 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +6.044 mV | ss_cold, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.80 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +6.588 mV | tt, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.95 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +7.47 mV | tt, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator phase margin, ring halted | at least 50 deg | 59.1 deg | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator phase margin, ring running | at least 50 deg | 56.86 deg | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator start-up and tap-step settling to within 2 mV, the worst of enable and each tap step | at most 500 ns | 446 ns | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Static read error after same-corner calibration, 64-cycle window, taps at mean + 3 sigma (model) | at most 25 mV | 17.92 mV | ss_cold | met | model |
+| Static read error, stretch goal (model) | at most 15 mV | 17.92 mV | ss_cold | missed, stretch | model |
+| Read error after a 40 C change since calibration, stretch goal (model) | at most 30 mV | 46.02 mV | ff_hot | missed, stretch | model |
+| Model 64-cycle counts at 1.50, 1.80 and 1.95 V against the ring core's (extracted once drawn) | at most 1 % | 0.3477 % | ss_cold | met | model |
+| 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference (ring core, extracted once drawn) | at most 3 counts | 1.874 counts | ss_cold | met | extracted ring core and count buffer |
+| Ring frequency with its rail at 1.95 V, at both ends of the temperature range | at most 500 MHz | 313.2 MHz | ff_hot, -40 C | met | extracted ring core and count buffer |
+| 1.50 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +9.539 mV | ss_cold, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.65 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +5.682 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.80 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +6.199 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.95 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +7.032 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator phase margin, ring halted | at least 50 deg | 62.43 deg | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator phase margin, ring running | at least 50 deg | 56.36 deg | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator start-up and tap-step settling to within 2 mV, the worst of enable and each tap step | at most 500 ns | 438 ns | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
 | 16-cycle calibration done, from reset release | at most 3.5 us | 3.48 us | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Static 1.70 V read after a 16-cycle calibration | within ±45 mV | +4.896 mV | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Calibration-mode power from the analog supply | at most 1.4 mW | 0.4988 mW | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Main function at typical alone: reset, 64-cycle calibration, then a static 1.70 V read, whole circuit on transistors with the logic in d_cosim | within ±25 mV | -4.02 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop 1.80 to 1.65 V every 20 ns: 64 pulses of 4 ns at 0 ns delay, error against the rail's mean over the aperture | within ±30 mV | +0.291 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 5 ns delay | within ±30 mV | +2.505 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 10 ns delay | within ±30 mV | +0.125 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 15 ns delay | within ±30 mV | -2.271 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Static 1.70 V read after a 16-cycle calibration | within ±45 mV | -5.192 mV | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Calibration-mode power from the analog supply | at most 1.4 mW | 0.6639 mW | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Main function at typical alone: reset, 64-cycle calibration, then a static 1.70 V read, whole circuit on transistors with the logic in d_cosim | within ±25 mV | -6.975 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop 1.80 to 1.65 V every 20 ns: 64 pulses of 4 ns at 0 ns delay, error against the rail's mean over the aperture | within ±30 mV | +1.141 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 5 ns delay | within ±30 mV | -0.435 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 10 ns delay | within ±30 mV | -6.171 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 15 ns delay | within ±30 mV | -11.56 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
 | Self-checking logic bench around the behavioural ring model: failed checks | at most 0 checks | 0 checks | no corner | met | RTL |
 | Reset test in Icarus: outputs unknown after reset | at most 0 outputs | 0 outputs | no corner | met | RTL |
 | Stock OpenROAD flow: detailed-route violations | at most 0 violations | 0 violations | no corner | met | flow |
@@ -156,23 +171,27 @@ Figures from the clean-clone sign-off of 9da996f, the worst over every corner an
 | Worst hold slack at the slow corner with a 5% derate | at least 0 ns | 0.381 ns | no corner | met | flow |
 | Worst setup slack at the fast corner with a 5% derate | at least 0 ns | 1.653 ns | no corner | met | flow |
 | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | 0.189 ns | no corner | met | flow |
-| Current through the vmon pin, either way, with vdda, vccd or vmon held at 0 through 10 ohm and the others at their maximum | at most 10 uA | 0.02567 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
-| Current through the vdda pin, either way, while vdda is held at 0 through 10 ohm with vccd and vmon at their maximum | at most 10 uA | 0.001624 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Current through the vmon pin, either way, with vdda, vccd or vmon held at 0 through 10 ohm and the others at their maximum | at most 10 uA | 0.02551 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Current through the vdda pin, either way, while vdda is held at 0 through 10 ohm with vccd and vmon at their maximum | at most 10 uA | 0.001632 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
 | Level shifters whose output is high while vccd is held at 0 through 10 ohm with vdda and vmon at their maximum | at most 0 shifters | 0 shifters | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Lowest vring over every power-sequence case | at least -0.1 V | -4.188e-08 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Lowest vring over every power-sequence case | at least -0.1 V | -4.19e-08 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
 | Highest vring over every power-sequence case | at most 1.98 V | 1.052 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
 | vdda rising 500 ns after reset release: calibration done over a table whose first window opened before vdda was valid (0 or 1) | at most 0 flag | 0 flag | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Static 1.70 V read after a 16-cycle calibration that waited for a late vdda | within ±45 mV | +5.801 mV | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Lowest vring over power-up in reset, path B on, path A on, a count clear and a reset in measurement mode (whole circuit) | at least -0.1 V | -0.05685 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
-| Highest vring over the same mode changes (whole circuit) | at most 1.98 V | 1.957 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Static 1.70 V read after a 16-cycle calibration that waited for a late vdda | within ±45 mV | -4.931 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Lowest vring over power-up in reset, path B on, path A on, a count clear and a reset in measurement mode (whole circuit) | at least -0.1 V | -0.05895 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Highest vring over the same mode changes (whole circuit) | at most 1.98 V | 1.951 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
 | Counted edges while the ring is held, with the held phase stepped through the count buffer's threshold and vmon and vccd moving | at most 0 counts | 0 counts | tt | met | extracted ring core and count buffer |
-| Held-phase creep a 10 us gap, 16 apertures against the same train at 20 ns spacing | within ±0.0156 counts | -6.422e-05 counts | ff_hot | met | extracted ring core and count buffer |
-| Held-phase creep over the 300 us read-time limit, one hold against the same train read at once | within ±0.3 counts | +0.09206 counts | ff_hot | met | extracted ring core and count buffer |
-| Per-pulse aperture error, pin to ring with vring recovery, vring 1.50 V: 128 pulses of 4 ns against one 512 ns window | within ±20 ps | +79.35 ps | tt, level 1.5 | missed, open (`elast:spec:gating_pulse_error_1v50` in the pending list) | extracted ring core and count buffer |
-| Per-pulse aperture error, pin to ring with vring recovery, vring 1.95 V: 128 pulses of 4 ns against one 512 ns window | within ±12 ps | -56.32 ps | ss_cold | missed, open (`elast:spec:gating_pulse_error_1v95` in the pending list) | extracted ring core and count buffer |
-| Per-pulse aperture error with device mismatch: 32 pulses of 4 ns against one 128 ns window at vring 1.50 V, 3 fixed-seed samples | within ±20 ps | +86.8 ps | tt, sample 2 | missed, open (`elast:spec:gating_pulse_error_mismatch` in the pending list) | extracted ring core and count buffer |
-| Tap error in the model, worst tap at its mean plus or minus 3 sigma over 30 regulator copies at the operating point (model) | at most 12 mV | 5.33 mV | ss_cold | met | model |
-| 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference, extracted ring core | at most 3 counts | 1.48 counts | ss_cold | met | extracted ring core and count buffer |
+| Held-phase creep a 10 us gap, 16 apertures against the same train at 20 ns spacing | within ±0.0156 counts | +0.005742 counts | ff_hot | met | extracted ring core and count buffer |
+| Held-phase creep over the 300 us read-time limit, one hold against the same train read at once | within ±0.3 counts | +0.1132 counts | ff_hot | met | extracted ring core and count buffer |
+| Per-pulse aperture error, pin to ring with vring recovery, vring 1.50 V: 128 pulses of 4 ns against one 512 ns window | within ±20 ps | +35.78 ps | ss_cold, level 1.5 | missed, open (`elast:spec:gating_pulse_error_1v50` in the pending list) | extracted ring core and count buffer |
+| Per-pulse aperture error, pin to ring with vring recovery, vring 1.95 V: 128 pulses of 4 ns against one 512 ns window | within ±12 ps | -66.98 ps | ss_cold | missed, open (`elast:spec:gating_pulse_error_1v95` in the pending list) | extracted ring core and count buffer |
+| Held codes of the pulsed ring at vring 1.50 V, read at the phase pins in each of its 128 gaps, that the host cannot place | at most 0 codes | 6 codes | ss_cold, level 1.5 | missed, open (`elast:spec:gating_unplaced_codes_*` in the pending list) | extracted ring core and count buffer |
+| Held codes of the pulsed ring at vring 1.95 V, read at the phase pins in each of its 128 gaps, that the host cannot place | at most 0 codes | 1 codes | tt | missed, open (`elast:spec:gating_unplaced_codes_*` in the pending list) | extracted ring core and count buffer |
+| Host's fine count of the pulsed ring at vring 1.50 V at the end of its train, less the bench's count and fraction of a cycle at resume | within ±0.1 counts | +0.1313 counts | tt, level 1.5 | missed, open (`elast:spec:gating_fine_count_error_*` in the pending list) | extracted ring core and count buffer |
+| Host's fine count of the pulsed ring at vring 1.95 V at the end of its train, less the bench's count and fraction of a cycle at resume | within ±0.1 counts | +0.0779 counts | ss_cold | met, open (`elast:spec:gating_fine_count_error_*` in the pending list) | extracted ring core and count buffer |
+| Per-pulse aperture error with device mismatch: 32 pulses of 4 ns against one 128 ns window at vring 1.50 V, 3 fixed-seed samples | within ±20 ps | -29.03 ps | tt, sample 1 | missed, open (`elast:spec:gating_pulse_error_mismatch` in the pending list) | extracted ring core and count buffer |
+| Tap error in the model, worst tap at its mean plus or minus 3 sigma over 30 regulator copies at the operating point (model) | at most 12 mV | 6.295 mV | ff_hot | met | model |
+| 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference, extracted ring core | at most 3 counts | 1.901 counts | ss_cold | met | extracted ring core and count buffer |
 
 <!-- End of generated table -->
 
@@ -183,24 +202,23 @@ Static read accuracy over the whole rail and every combination of tap errors is 
 | Term | Taken from |
 |---|---|
 | f(V) | short ring runs at eight levels from 1.45 to 2.00 V, interpolated in ln f |
-| start phase | the same runs, less the count buffer's output delay, because an edge in flight when the ring stops is still counted |
-| tap error | 30 regulator copies at their operating point, each with its own mismatch draw from the kit's matching constants, loaded by the ring's mean current. The taps are set at their mean plus or minus 3 sigma in every combination of signs. |
+| start phase and state shares | the same runs, less the count buffer's output delay for the start phase, because an edge in flight when the ring stops is still counted, and the ten state shares from the five buffers' Schmitt stages |
+| tap error | 30 regulator copies at their operating point, each with its own mismatch draw from the kit's matching constants, loaded by a current sink at the running ring's mean current from the same run. The taps are set at their mean plus or minus 3 sigma in every combination of signs. |
 | table quantization | either whole count of a free-running ring over the 1280 ns window |
-| per-pulse error | a 12-pulse run against one window of the same length at 1.50, 1.65, 1.80 and 1.95 V, which holds the aperture error, the charge injection of the hold gates and vring's recovery between pulses |
+| read quantization | the stop placed in the state that the corner's shares give, converted by the host with its fixed tt weights |
+| per-pulse error | the slope between trains of 4 and 16 pulses at eight levels from 1.50 to 1.95 V, which holds the aperture error, the charge injection of the hold gates and vring's recovery between pulses and cancels a one-time start or stop offset. A read between two levels takes the worse neighbour. |
 | hold creep | the same train held for the 300 us read-time limit at 1.95 V |
 | jitter | an estimate from .noise of one ring stage at its switching point, accumulated over every stage transition of a read, at plus or minus 3 sigma |
 
-A read is the host's own conversion of the count that the model predicts, and the error is the read minus the rail. The model scans the rail from 1.50 to 1.95 V in 10 mV steps and takes each read both ways, as one 64-cycle aperture and as 64 pulses of 4 ns, and the worse of the two is the figure of row static_read_error. The same reads after a 40 C change of temperature since calibration, inside -40 to 125 C, give drift_read_error. For those the model repeats its ring runs at the new temperature, at five of the eight levels, and keeps the per-pulse error, creep and jitter of the calibration temperature. In the same run the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's counts of one 1280 ns aperture (row model_agreement).
+A read is the host's own conversion of the count that the model predicts, and the error is the read minus the rail. The model scans the rail from 1.50 to 1.95 V in 10 mV steps and takes each read both ways, as one 64-cycle aperture and as 64 pulses of 4 ns, and the worse of the two is the figure of row static_read_error. The same reads after a 40 C change of temperature since calibration, inside -40 to 125 C, give drift_read_error. For those the model repeats its ring runs at the new temperature, at all eight levels, and keeps the per-pulse error, creep and jitter of the calibration temperature. In the same run the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's counts of one 1280 ns aperture (row model_agreement).
 
-The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the runs behind this datasheet a single 64-cycle aperture reads within about 11 mV at every corner, but the 64-pulse read misses 25 mV at every corner (26.9 mV at tt, 26.0 mV at ss_cold and 28.5 mV at ff_hot, clean-clone sign-off of 9da996f). A 64-pulse read has only 256 ns of ring time, so one count is worth 15 to 25 mV, and quantization and table curvature alone cost about 12 mV. The per-pulse error of the drawn ring core (up to +154 ps in the 12-pulse runs, design review case C1) adds about as much again. Without it the model's pulsed reads stay within about 19 mV.
+The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the clean-clone sign-off of a73dfa3 a single 64-cycle aperture reads within 10.1 mV at every corner, and the 64-pulse read within 15.7 mV at tt, 17.9 mV at ss_cold and 14.9 mV at ff_hot, against 25 mV. Quantization, the state weights and the table curvature alone cost 4.1 to 6.1 mV. The per-pulse error of the folded ring core (-70 to +60 ps in the model's 4- and 16-pulse runs) is the largest term, and without it the pulsed reads stay within 11.1 mV.
 
-The model's tap sigma is 1.3 to 1.7 mV, against 1.5 to 2.2 mV in the taps rows, which run the regulator with the ring itself. The taps rows' means are 0.1 to 1.3 mV higher at 1.65 to 1.95 V, and 1.1 to 5.2 mV higher at 1.50 V, where their 400 ns after the regulator's start is shorter than its settling at ss_cold (446 ns). In calibration the first window opens 600 ns after the regulator starts. The model's tap term is therefore a little optimistic, by about a millivolt.
+The model's tap copies were compared with the taps bench by hand at tt on the schematic: sigma 1.25 to 2.01 mV against 1.56 to 2.16 mV, and the 1.50 V mean -0.5 mV against +2.4 mV. The model's tap term is therefore a little optimistic at 1.50 V.
 
 ## Calibration records
 
-`make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record is under `doc/` and names the commit and command that made it (extracted ring core and count buffer, other blocks schematic, logic in d_cosim). In that record the one-aperture reads are within 5.5 mV at every corner. The pulsed reads are within 13.7 mV at tt and ss_cold, and reach +28.0 mV at ff_hot (1.90 V).
-
-The model report puts the model's nominal counts (taps at their means, read at once, no jitter) beside the record's counts. Over the 30 rail values of the record the one-aperture counts agree within 3 counts of 98 to 330 (0.96 % at most, the model higher, at the top of the rail), and the pulsed counts within one count of 20 to 66. The record is one sample of each read, while the model's static error is the worst over tap mismatch, either table count and every fraction of a count. The record's errors lie inside the model's at every corner (ff_hot pulsed, +28.0 mV against the model's 28.5 mV).
+`make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record under `doc/` names the commit and command that made it. That record was made on the earlier, unfolded ring core with whole-count reads, and it has not been run again on the folded core with the phase read-out, so this datasheet does not compare it with the present model.
 
 ## Plots
 
@@ -208,11 +226,11 @@ The model report puts the model's nominal counts (taps at their means, read at o
 
 ![Droop reads against the rail's mean](droop_reads.png)
 
-The four droop reads of the droop bench at tt (64 apertures of 4 ns at delays of 0, 5, 10 and 15 ns into the 20 ns triangle from 1.80 to 1.65 V), against the rail's mean over the aperture, with the ±30 mV band of the specification. Counts are turned into volts as above. The picture was drawn by `doc/plots.py` from the droop bench's run.log in the clean-clone sign-off of 9da996f (extracted ring core and count buffer, other blocks schematic, logic in d_cosim).
+The four droop reads of the droop bench at tt (64 apertures of 4 ns at delays of 0, 5, 10 and 15 ns into the 20 ns triangle from 1.80 to 1.65 V), against the rail's mean over the aperture, with the ±30 mV band of the specification. Counts are turned into volts as above. The picture was drawn by `doc/plots.py` from the droop bench's run.log in the clean-clone sign-off of a73dfa3 (extracted ring core and count buffers, other blocks schematic, logic in d_cosim).
 
 ![Count against vring](count_vs_vring.png)
 
-The count of a 64-cycle window against vring at tt, ss_cold and ff_hot, as the model's f(V) times 1280 ns, with the four table points of a calibration at the taps' nominal voltages. Drawn by `doc/plots.py` from the model bench's frequency.csv and table.csv in the clean-clone sign-off of 9da996f (model, from ring runs on the extracted ring core and count buffer).
+The count of a 64-cycle window against vring at tt, ss_cold and ff_hot, as the model's f(V) times 1280 ns, with the four table points of a calibration at the taps' nominal voltages. Drawn by `doc/plots.py` from the model bench's frequency.csv and table.csv in the clean-clone sign-off of a73dfa3 (model, from ring runs on the extracted ring core and count buffers).
 
 ![Model read error](model_read_error.png)
 
@@ -220,8 +238,8 @@ The model's worst read error from 1.50 to 1.95 V at each corner, for one 64-cycl
 
 ![Ring core layout](ring_core_layout.png)
 
-The ring core as drawn by `layout/ring_core.tcl`, pictured by `make layout-png` with KLayout. The picture in the repository was last drawn at ba1d6e2, and a picture of the present layout differs from it only in small details of the wiring.
+The ring core as drawn by `layout/ring_core.tcl`, pictured by `make layout-png` with KLayout. The picture shows the folded core of the same run's layout.
 
 ## Open items
 
-Every row that is not met stands in the pending list (`signoff/pending`) with its reason and best figure, and CI prints it after the sign-off runs. Every part of the specification is built. The model's static read error misses 25 mV at every corner, because a 64-pulse read carries the per-pulse aperture error of the drawn ring core, which is missed at 1.50 and 1.95 V and in the mismatch copy (design review, case C1). Three recorded trims of the window start could not close it, and a new ring core with far less capacitance on its stage outputs is needed. The crossings outside the sign-off corners add two more entries, one of which is the 3-count row at ff, -40 C with both supplies low. A reset during the 1.95 V tap with an immediate release is also listed, because vring dips below the -0.1 V that holds for the other mode changes.
+Every row that is not met stands in the pending list (`signoff/pending`) with its reason and best figure, and CI prints it after the sign-off runs. The model's static read error is met at every corner. The per-pulse aperture error is missed at ss_cold at both levels, at ff_hot and 1.95 V, and in one mismatch sample (design review, cases C1 and V3), after the trims recorded in the failure note on the folded ring core. The phase read-out's own rows are missed as well: a few held codes of a 128-pulse train that the host cannot place (it refuses such a read), and a fine count up to 0.131 count high at 1.50 V. The crossings, the per-level pulse sweep and the calibration records have not been run on the folded core. A reset during the 1.95 V tap with an immediate release is also listed, because vring dips below the -0.1 V that holds for the other mode changes.
