@@ -16,30 +16,11 @@ UNEQUAL = [0.06, 0.14, 0.08, 0.12, 0.07, 0.13, 0.09, 0.11, 0.1, 0.1]
 START = 0.34
 
 
-# The host's phase read-out as the plan gives it, standing in for the host in these tests only:
-# cycles = count + W(k) + w(k)/2 - S, where S places the preset state against the counting state,
-# so a ring whose first counted edge comes START of a period in has S = 1 - START.
-def stand_in_fine_cycles(count, code, weights, start_offset):
-    state = STAND_IN_CODES.index(code)
-    return count + sum(weights[:state]) + weights[state] / 2 - start_offset
-
-
-def stand_in_read_voltage(cycles, table, window_cycles, pulses, pulse_ns, vref=1.2):
-    scaled = cycles * window_cycles * host.CLOCK_NS / (pulses * pulse_ns)
-    logs = [math.log(entry) for entry in table]
-    return host.pchip(logs, [volts * vref / 1.2 for volts in host.TAP_VOLTS], math.log(scaled))
-
-
-STAND_IN_CODES = [26, 10, 11, 9, 13, 5, 21, 20, 22, 18]
-
-
+# The host's own phase read-out, with equal state weights and a start offset of the tests' own
 @pytest.fixture(autouse=True)
 def phase_host(monkeypatch):
-    monkeypatch.setattr(host, "STATE_CODES", STAND_IN_CODES, raising=False)
-    monkeypatch.setattr(host, "STATE_WEIGHTS", EQUAL, raising=False)
-    monkeypatch.setattr(host, "START_OFFSET", 1 - START, raising=False)
-    monkeypatch.setattr(host, "fine_cycles", stand_in_fine_cycles, raising=False)
-    monkeypatch.setattr(host, "read_voltage", stand_in_read_voltage)
+    monkeypatch.setattr(host, "STATE_WEIGHTS", EQUAL)
+    monkeypatch.setattr(host, "START_OFFSET", START)
 
 
 def exponential_ring(f150_ghz=0.1, slope_per_v=1.5, phase=START, shares=EQUAL):
