@@ -167,7 +167,7 @@ The layout log (`build/layout/ring_core.log`) prints the wiring capacitance of e
 | out1 to out4 | 0.56 fF |
 | hold0, hold1, hold2, tap, hold4 | 1.84, 1.99, 1.99, 1.77, 1.99 fF |
 
-The drawing before the fold put 2.3 to 3.6 fF on the stage outputs and 6.1 fF on out4. Both cells are signed off as drawn. `signoff/ring_core.toml` checks DRC, LVS and the capacitance-only extraction and runs the gating bench on the extracted core at every corner, and `signoff/elast.toml` simulates the extracted ring core and count buffers in every bench. The other blocks, and the wiring between the core and its five buffers (0.5 fF a held node in `spice/ring_readout.spice`), are still schematics with estimated wire loads. The planted layout fault draws path B with 18 fingers where path A has 20, and LVS catches it.
+The drawing before the fold put 2.3 to 3.6 fF on the stage outputs and 6.1 fF on out4. Both cells are signed off as drawn. `signoff/ring_core.toml` checks DRC, LVS and the capacitance-only extraction and runs the gating bench on the extracted core at every corner, and `signoff/elast.toml` simulates the extracted ring core and count buffers in every bench. The other blocks, and the wiring between the core and its five buffers, are still schematics with estimated wire loads. The estimate in `spice/ring_readout.spice` is 0.5 fF a held node, which assumes each buffer beside its node. The drawn ports sit 0.7 to 3.3 um apart on the core's bottom edge while a count buffer is 13.8 um wide, so a drawn fan-out to five buffers will carry more than that, probably a few fF a node, and it has not been drawn or simulated yet. The planted layout fault draws path B with 18 fingers where path A has 20, and LVS catches it.
 
 ![Ring core layout](doc/ring_core_layout.png)
 
