@@ -1,4 +1,7 @@
-"""Model bench: block runs at the corner in signoff's run folder, then the model's figures."""
+"""Model bench: block runs at the corner in signoff's run folder, then the model's figures.
+
+With the argument taps, only the ring runs that set the regulator copies' load and the copies
+themselves run, and only the tap figures are printed."""
 
 import math
 import os
@@ -159,18 +162,22 @@ def window_counts(runner):
 def pulse_errors(runner, ring):
     """Per-pulse error and one-time offset at every pulse level.
 
-    Both trains are read against continuous runs of their own ring time, at the period that follows
-    the resume, so a start or stop offset that comes once a train drops out of the slope."""
-    short, long = TRAINS
-    resume_ns = 30 + long * 20 + 10
+    Each train runs on a ring of its own, all resuming at one time, and is read against a continuous
+    run of its own ring time at the mean of the periods that follow the resumes, so a start or stop
+    offset that comes once a train drops out of the slope."""
+    resume_ns = 30 + max(TRAINS) * 20 + 10
     errors, offsets = [], []
     for level in PULSE_LEVELS:
+        phases, periods = [], []
+        for pulses in TRAINS:
+            name = f"pulses_{level:.2f}_{pulses}"
+            parameters = {"level": level, "edge": EDGE, "pulses": pulses, "resume": f"{resume_ns}n",
+                          "run": f"{4.5 * ring.period_ns(level) + 2:.1f}n"}
+            phase, period = need(runner.run(name, "pulses.sp", parameters), ["phase", "period_ns"], name)
+            phases.append(phase)
+            periods.append(period)
         name = f"pulses_{level:.2f}"
-        parameters = {"level": level, "edge": EDGE, "short": short, "long": long, "resume": f"{resume_ns}n",
-                      "run": f"{4.5 * ring.period_ns(level) + 2:.1f}n"}
-        values = runner.run(name, "pulses.sp", parameters)
-        phases = need(values, ["phase_short", "phase_long"], name)
-        period = need(values, ["period_ns"], name)[0]
+        period = statistics.mean(periods)
         differences = [phase - pulses * model.PULSE_NS / period for phase, pulses in zip(phases, TRAINS)]
         try:
             error, offset = model.pulse_slope(TRAINS, differences, period)
@@ -286,6 +293,24 @@ def phase_interface():
         raise RunFailed(f"the host has no phase read-out yet ({', '.join(missing)} missing)")
 
 
+def tap_figures(tap_means, tap_sigmas):
+    """The worst tap at its mean plus or minus 3 sigma, and each tap's mean and sigma."""
+    found = {"tap_error_mv": max(abs(error) for errors in model.tap_extremes(tap_means, tap_sigmas)
+                                 for error in errors)}
+    for volts, mean, sigma in zip(host.TAP_VOLTS, tap_means, tap_sigmas):
+        found[f"tap_mean_mv_{round(volts * 100)}"] = mean
+        found[f"tap_sigma_mv_{round(volts * 100)}"] = sigma
+    return found
+
+
+def tap_run(runner):
+    """The model's regulator copies alone, loaded by the ring current of ring runs at the corner.
+
+    The same block runs as the whole model's, for the tap figures that a short run can show."""
+    currents = ring_runs(runner)[3]
+    return tap_figures(*tap_statistics(runner, currents))
+
+
 def figures(measured, folder=None):
     """The model's figures at one corner, and its curves in `folder` when one is given."""
     phase_interface()
@@ -307,12 +332,10 @@ def figures(measured, folder=None):
                   [(volts, model.WINDOW_NS * ring.frequency_ghz(volts)) for volts in host.TAP_VOLTS])
         write_csv(folder, "read_error.csv", "rail_v,aperture_error_mv,pulses_error_mv", curve)
 
-    tap_means, tap_sigmas = measured.tap_means, measured.tap_sigmas
     found = {"static_error_mv": abs(static), "static_error_signed_mv": static,
              "static_error_window_mv": max(abs(row[1]) for row in curve),
              "static_error_pulses_mv": max(abs(row[2]) for row in curve),
              "drift_error_mv": abs(drift), "agreement_pct": agreement,
-             "tap_error_mv": max(abs(error) for errors in model.tap_extremes(tap_means, tap_sigmas) for error in errors),
              "creep_counts": measured.creep_counts,
              "state_weight_error_pct": model.state_weight_error(ring, PULSE_LEVELS) * 100}
     for level, counted, modelled in zip(AGREEMENT_LEVELS, measured.core_counts, model_counts):
@@ -323,9 +346,7 @@ def figures(measured, folder=None):
         found[f"pulse_error_ps_{round(level * 100)}"] = error
     for level, sigma in zip(JITTER_LEVELS, measured.stage_sigmas):
         found[f"stage_jitter_fs_{round(level * 100)}"] = sigma * 1000
-    for volts, mean, sigma in zip(host.TAP_VOLTS, tap_means, tap_sigmas):
-        found[f"tap_mean_mv_{round(volts * 100)}"] = mean
-        found[f"tap_sigma_mv_{round(volts * 100)}"] = sigma
+    found.update(tap_figures(measured.tap_means, measured.tap_sigmas))
     for level, phase in zip(RING_LEVELS, ring.phases):
         found[f"start_phase_{round(level * 100)}"] = phase
     return found
@@ -340,8 +361,12 @@ def main():
         print(f"model: {missing} is not set", file=sys.stderr)
         return 1
 
+    part = sys.argv[1:]
+    if part not in ([], ["taps"]):
+        print(f"model: unknown part {' '.join(part)} (none for the whole model, or taps)", file=sys.stderr)
+        return 1
     try:
-        found = figures(Measured(runner, temperature), folder)
+        found = tap_run(runner) if part else figures(Measured(runner, temperature), folder)
     except (RunFailed, ValueError, subprocess.TimeoutExpired) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1

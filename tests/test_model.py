@@ -67,6 +67,25 @@ def test_pulse_train_time_adds_each_pulse_error():
 
 # Error terms
 
+@pytest.mark.parametrize("means, sigmas, worst", [((1, 2, 3, 4), (0, 0, 0, 1), 7.0),
+                                                  ((-4, 3, 2, 1), (1, 0, 0, 0), 7.0),
+                                                  ((0.5, 0, 0, 0), (0, 0, 2, 0), 6.0)])
+def test_tap_figures_take_the_worst_tap_either_way(means, sigmas, worst):
+    found = bench.tap_figures(means, sigmas)
+    assert found["tap_error_mv"] == pytest.approx(worst)
+    assert found["tap_mean_mv_150"] == means[0] and found["tap_sigma_mv_195"] == sigmas[3]
+
+
+def test_model_bench_refuses_an_unknown_part(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(sys, "argv", ["bench.py", "tap"])
+    assert bench.main() == 1
+    assert "unknown part" in capsys.readouterr().err
+
+
 def test_tap_extremes_cover_every_sign():
     extremes = model.tap_extremes([1, 0, 0, -1], [1, 2, 0, 0])
     assert len(extremes) == 16
@@ -301,24 +320,49 @@ def test_log_without_the_count_fails(tmp_path, monkeypatch):
         bench.window_counts(runner)
 
 
-def test_pulse_log_gives_the_slope(tmp_path, monkeypatch):
+def train_runner(tmp_path, monkeypatch, short_log, long_log):
+    """A runner whose ngspice prints one log for the 4-pulse train's runs and another for the 16's."""
+    script = tmp_path / "ngspice"
+    script.write_text(f"#!/bin/sh\ncase \"$2\" in\n"
+                      f"  *_4.sp) cat {os.path.join(CASES, short_log)};;\n"
+                      f"  *_16.sp) cat {os.path.join(CASES, long_log)};;\n"
+                      f"  *) echo \"error: no log for $2\";;\nesac\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return bench.Runner(str(tmp_path), str(header), str(header))
+
+
+def test_pulse_logs_give_the_slope(tmp_path, monkeypatch):
     # trains of 4 and 16 pulses at 5 ns: 3.2 and 12.8 cycles of ring time, each 0.006 counts (30 ps)
     # a pulse after the first and a one-time offset of 0.2 counts
-    runner = fake_runner(tmp_path, monkeypatch, "pulses_good.log")
+    runner = train_runner(tmp_path, monkeypatch, "pulses_good_4.log", "pulses_good_16.log")
     errors, offsets = bench.pulse_errors(runner, exponential_ring())
     assert len(errors) == len(bench.PULSE_LEVELS)
     assert errors[0] == pytest.approx(30.0, abs=1e-6)
     assert offsets[0] == pytest.approx(0.194, abs=1e-9)
 
 
+@pytest.mark.parametrize("short_log, long_log", [("pulses_period_4.9_4.log", "pulses_period_5.1_16.log"),
+                                                 ("pulses_period_5.1_4.log", "pulses_period_4.9_16.log")])
+def test_pulse_trains_share_their_mean_period(tmp_path, monkeypatch, short_log, long_log):
+    # periods of 4.9 and 5.1 ns after the two resumes, either way round, read as 5 ns: the same
+    # 30 ps as above, where the short train's period alone would give a negative slope and the
+    # long train's alone about 110 ps
+    runner = train_runner(tmp_path, monkeypatch, short_log, long_log)
+    errors, _ = bench.pulse_errors(runner, exponential_ring())
+    assert errors[0] == pytest.approx(30.0, abs=1e-6)
+
+
 def test_garbled_pulse_log_fails(tmp_path, monkeypatch):
-    runner = fake_runner(tmp_path, monkeypatch, "pulses_garbled.log")
+    runner = train_runner(tmp_path, monkeypatch, "pulses_good_4.log", "pulses_garbled_16.log")
     with pytest.raises(ValueError):
         bench.pulse_errors(runner, exponential_ring())
 
 
 def test_pulse_log_without_the_period_fails(tmp_path, monkeypatch):
-    runner = fake_runner(tmp_path, monkeypatch, "pulses_no_period.log")
+    runner = train_runner(tmp_path, monkeypatch, "pulses_no_period_4.log", "pulses_no_period_16.log")
     with pytest.raises(bench.RunFailed):
         bench.pulse_errors(runner, exponential_ring())
 
