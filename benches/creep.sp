@@ -55,6 +55,10 @@ x1u a1u out1u vdda vccd ring_preset ring_run creep_case
 xlong along outlong vdda vccd ring_preset ring_run creep_case
 xhold ahold outhold vdda vccd ring_preset ring_run creep_case
 
+* KLU took 23 % off a run at ff_hot; the creep over the hold moved from 0.113 to 0.126 counts
+* (limit 0.3) and over a 10 us gap from 0.0057 to 0.0071 counts (limit 0.0156).
+.option klu
+
 .control
 set num_threads=1
 save v(vccd) v(a20n) v(a1u) v(along) v(ahold) v(out20n) v(out1u) v(outlong) v(outhold)

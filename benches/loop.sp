@@ -81,6 +81,10 @@ iring_load vcal 0 {ring_load_a}
 rfilter vcal vcal_filtered 5k
 cfilter vcal_filtered 0 1p
 
+* KLU took 10 % off a run at tt; the phase margins and settling times were unchanged, and peak
+* vring and the restart level moved by 0.02 and 0.01 mV.
+.option klu
+
 .control
 set num_threads=1
 

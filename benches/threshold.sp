@@ -44,6 +44,9 @@ rrun run_source ring_run 200
 vaperture aperture_source 0 pulse(0 {vccd} {start-edge/2} {edge} {edge} {width-edge} 20n {steps})
 raperture aperture_source aperture 100
 
+* KLU took a fifth off a run at tt and moved no printed figure.
+.option klu
+
 .control
 set num_threads=1
 save v(vccd) v(out) v(aperture) v(xring.tap) v(vring)
