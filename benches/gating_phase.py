@@ -1,6 +1,5 @@
 """Held codes of the pulsed ring and the host's fine count against the gating bench's resume."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -12,11 +11,7 @@ HOLDS = 128
 
 
 def pin_code(values, prefix):
-    keys = [f"{prefix}_phase{pin}" for pin in range(5)]
-    missing = [key for key in keys if key not in values or not math.isfinite(values[key])]
-    if missing:
-        raise ValueError(f"run.log lacks {', '.join(missing)}")
-    return [values[key] for key in keys]
+    return elast_host.need(values, [f"{prefix}_phase{pin}" for pin in range(5)])
 
 
 def placed(code):
@@ -44,11 +39,7 @@ def fine_count_error(values, ring):
     Both are taken from the counted edge, so the start offset plays no part. A code that the
     host cannot place raises.
     """
-    keys = [f"resume_count_{ring}", f"resume_fraction_{ring}"]
-    missing = [key for key in keys if key not in values or not math.isfinite(values[key])]
-    if missing:
-        raise ValueError(f"run.log lacks {', '.join(missing)}")
-    count, fraction = (values[key] for key in keys)
+    count, fraction = elast_host.need(values, [f"resume_count_{ring}", f"resume_fraction_{ring}"])
     if not 0 < fraction <= 1.5:
         raise ValueError(f"{ring} ring resumed {fraction:.3f} of a cycle from its next edge")
     host = count + elast_host.end_fraction(pin_code(values, f"end_{ring}"))

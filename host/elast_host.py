@@ -254,6 +254,14 @@ def errors_mv(values, window_cycles, reads, phase=START_PHASE):
     return result
 
 
+def need(values, keys, source="run.log"):
+    """The values of `keys` in order. Raises ValueError naming every key that is missing or not finite."""
+    missing = [key for key in keys if key not in values or not math.isfinite(values[key])]
+    if missing:
+        raise ValueError(f"{source} lacks {', '.join(missing)}")
+    return [values[key] for key in keys]
+
+
 def read_log(folder):
     import os
     with open(os.path.join(folder, "run.log")) as log:
@@ -273,9 +281,7 @@ def ring_states(values, level, first_edge=2, last_edge=7):
     other than STATE_CODES.
     """
     def value(key):
-        if key not in values or not math.isfinite(values[key]):
-            raise ValueError(f"missing {key}")
-        return values[key]
+        return need(values, [key])[0]
 
     preset = tuple(int(value(f"preset_phase{pin}_{level}")) for pin in range(5))
     if preset != STATE_CODES[PRESET_STATE]:
@@ -369,10 +375,10 @@ def main(arguments):
     reads = [(figure, name, int(pulses), float(width)) for figure, name, pulses, width in (spec.split(":") for spec in specs)]
     values = read_log(folder)
     wanted = ["vref_v"] + [f"table{index}" for index in range(4)] + [f"{name}_{what}" for _, name, _, _ in reads for what in ("count", "ref_v")]
-    missing = [key for key in wanted
-               if key not in values or not math.isfinite(values[key])]
-    if missing:
-        print(f"missing from run.log: {', '.join(missing)}", file=sys.stderr)
+    try:
+        need(values, wanted)
+    except ValueError as failure:
+        print(failure, file=sys.stderr)
         return 1
     for figure, error in errors_mv(values, window_cycles, reads, phase).items():
         print(f"{figure} = {error:.3f}")

@@ -3,7 +3,6 @@
 With the argument taps, only the ring runs that set the regulator copies' load and the copies
 themselves run, and only the tap figures are printed."""
 
-import math
 import os
 import re
 import statistics
@@ -76,10 +75,10 @@ class Runner:
 
 
 def need(values, keys, name):
-    missing = [key for key in keys if key not in values or not math.isfinite(values[key])]
-    if missing:
-        raise RunFailed(f"{name}: missing {', '.join(missing)}")
-    return [values[key] for key in keys]
+    try:
+        return host.need(values, keys, name)
+    except ValueError as failure:
+        raise RunFailed(str(failure)) from None
 
 
 def phase_readout():
