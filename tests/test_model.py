@@ -286,15 +286,20 @@ def test_missing_figure_fails():
         bench.need({"period_ns": float("nan")}, ["period_ns"], "ring")
 
 
-def fake_runner(tmp_path, monkeypatch, log_name):
-    """A runner whose ngspice prints a log from tests/cases/model."""
+def script_runner(tmp_path, monkeypatch, body):
+    """A runner whose ngspice is a shell script with the given body, which gets the deck as $2."""
     script = tmp_path / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat {os.path.join(CASES, log_name)}\n")
+    script.write_text(f"#!/bin/sh\n{body}\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     return bench.Runner(str(tmp_path), str(header), str(header))
+
+
+def fake_runner(tmp_path, monkeypatch, log_name):
+    """A runner whose ngspice prints a log from tests/cases/model."""
+    return script_runner(tmp_path, monkeypatch, f"cat {os.path.join(CASES, log_name)}")
 
 
 def test_good_log_is_read(tmp_path, monkeypatch):
@@ -322,16 +327,10 @@ def test_log_without_the_count_fails(tmp_path, monkeypatch):
 
 def train_runner(tmp_path, monkeypatch, short_log, long_log):
     """A runner whose ngspice prints one log for the 4-pulse train's runs and another for the 16's."""
-    script = tmp_path / "ngspice"
-    script.write_text(f"#!/bin/sh\ncase \"$2\" in\n"
-                      f"  *_4.sp) cat {os.path.join(CASES, short_log)};;\n"
-                      f"  *_16.sp) cat {os.path.join(CASES, long_log)};;\n"
-                      f"  *) echo \"error: no log for $2\";;\nesac\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    return bench.Runner(str(tmp_path), str(header), str(header))
+    return script_runner(tmp_path, monkeypatch, f"case \"$2\" in\n"
+                         f"  *_4.sp) cat {os.path.join(CASES, short_log)};;\n"
+                         f"  *_16.sp) cat {os.path.join(CASES, long_log)};;\n"
+                         f"  *) echo \"error: no log for $2\";;\nesac")
 
 
 def test_pulse_logs_give_the_slope(tmp_path, monkeypatch):
