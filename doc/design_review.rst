@@ -327,11 +327,15 @@ found in the plan for the phase read-out, and P6 by a probe of the held nodes af
      - The Makefile started both configurations side by side, each as wide as the machine, so up
        to 16 runs shared 8 cores and two gating runs passed their 15 minutes.
      - blocks CI
-     - ``make signoff`` gives ring_core a quarter of the cores and elast the rest through
-       ``signoff run -j``, and the flow runs on one thread. The five count buffers made the
-       gating and whole-circuit runs about twice as long, so the gating decks now run at
-       reltol 1e-3 and the whole-circuit decks at reltol 1e-2 with vntol 100 uV, each change
-       measured against the tighter setting in the deck's comment.
+     - ``make signoff`` gives ring_core one core, for its three gating runs one at a time, and
+       elast the other seven through ``signoff run -j``, and the flow runs on one thread. The
+       five count buffers made the gating and whole-circuit runs about twice as long, so the
+       gating decks now run at reltol 1e-3 and the whole-circuit decks at reltol 1e-2 with
+       vntol 100 uV, and the ring, threshold, loop and creep decks take KLU, each change
+       measured against the deck's earlier setting in its comment. The model runs each pulse
+       train on a ring of its own, and the planted fault that must move a model figure runs
+       the model's tap runs alone (bench model_taps) in place of the whole model. What was
+       tried and dropped is in the failure note "Run time bought with looser simulation".
      - the README's bench minutes from the clean-clone sign-off.
    * - V2
      - A 64-aperture read resolves whole counts only, 14 to 25 mV each.

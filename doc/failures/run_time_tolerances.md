@@ -1,0 +1,16 @@
+# Run time bought with looser simulation
+
+With the five count buffers every run that places the ring took about twice as long, and the droop and model runs passed half their 15-minute limit in a clean-clone sign-off. Looser simulation settings were tried on single runs at tt, each against the same deck with its own settings, in the sign-off's ngspice set-up. A setting was kept only where the figures it moved stayed within what the deck's own comment allows.
+
+Kept:
+- KLU on ring, threshold, loop and creep: a fifth off ring and threshold with no figure moved past its sixth digit, a tenth off loop with the same margins and settling, 23 % off creep with the hold creep moved from 0.113 to 0.126 counts (limit 0.3).
+- Each pulse train of the model on a ring of its own in place of both trains in one run: 28 % off at 1.50 V and 39 % at 1.95 V, per-pulse error moved by +2.4 and -2.0 ps.
+
+Tried and dropped, because the figure moved more than the time saved was worth:
+- taps with device bypass: 19 % faster, tap errors moved by up to 1.3 mV (sample 1), where two runs of the deck differ by nothing.
+- the model's pulse runs at the default trtol: 35 % faster, per-pulse error moved by 11 ps at 1.95 V.
+- gating with steps of up to 500 ps in the gaps: per-pulse error 6 ps lower at 1.50 V, and no faster at 1.95 V.
+- droop with steps of up to 1 ns: a quarter fewer time points but hardly faster, since the gaps are cheap, and the 15 ns droop read moved by 5 mV.
+- cal16 with steps of up to 1 ns: 6 % faster, static read moved by 1.6 mV. Gear integration made it slower.
+
+What is left is the ring itself: in droop most of the time goes into the 64-cycle calibration windows, where the ring runs without a break. The droop run stays near 8.5 minutes with the rest of CI beside it, which is more than half its limit; that is written down as open in the README.
