@@ -336,7 +336,8 @@ found in the plan for the phase read-out, and P6 by a probe of the held nodes af
        train on a ring of its own, and the planted fault that must move a model figure runs
        the model's tap runs alone (bench model_taps) in place of the whole model. What was
        tried and dropped is in the failure note "Run time bought with looser simulation".
-     - the README's bench minutes from the clean-clone sign-off.
+     - the README's bench minutes from the clean-clone sign-off of 34bf20c: 27.1 minutes,
+       never more than 8 runs; droop still takes 8.8 minutes, over half its limit.
    * - V2
      - A 64-aperture read resolves whole counts only, 14 to 25 mV each.
      - blocks static_read_error
@@ -353,8 +354,8 @@ found in the plan for the phase read-out, and P6 by a probe of the held nodes af
        gate: 0.56 to 0.97 fF on every stage output. The window start was trimmed again. Still
        open at ss_cold (+37 ps at 1.50 V, -67 ps at 1.95 V) and ff_hot at 1.95 V, with every
        attempt in the failure note on the folded ring core.
-     - gating rows at every corner, ``make pulse-sweep`` at every 50 mV (not yet run on the
-       folded core, listed in the pending list).
+     - gating rows at every corner; ``make pulse-sweep`` at every 50 mV and ``make crossings``
+       on the folded core, whose records show the levels between the trims worse (pending).
    * - V4
      - The model's per-pulse term multiplied a one-time start or stop offset by about six.
      - model figure wrong both ways

@@ -165,7 +165,9 @@ def cell_phrase(names):
 
 
 def source(bench_name, benches, cells, run_folder, measured):
-    if bench_name in ("model", "flow"):
+    if bench_name in ("model", "model_taps"):
+        return "model"
+    if bench_name == "flow":
         return bench_name
     if bench_name not in benches:
         raise InputError(f"bench {bench_name} is not in the configuration")

@@ -123,3 +123,8 @@ def test_missing_markers_fail(work):
     (work / "readme.md").write_text("# No markers\n")
     assert generate(work) != 0
     assert (work / "datasheet.md").read_text() == (CASES / "target.md").read_text()
+
+
+@pytest.mark.parametrize("bench, label", [("model", "model"), ("model_taps", "model"), ("flow", "flow")])
+def test_command_benches_are_labelled_by_what_they_are(bench, label):
+    assert tables.source(bench, {}, {}, None, True) == label
