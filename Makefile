@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build unit signoff test main pending clean
+.PHONY: all build unit signoff test main pending clean help
 
 all: build
 
@@ -48,7 +48,26 @@ test: unit signoff pending
 
 # Main job: reset, 64-cycle calibration, static 1.70 V read and the droop reads at tt
 main: build
-	$(SIGNOFF) sim signoff/elast.toml droop --corner tt
+	@echo "droop bench at tt: the whole circuit on transistors with the logic in d_cosim, a 64-cycle"
+	@echo "  calibration, a static 1.70 V read and four droop reads (about 9 minutes on one core)"
+	@$(SIGNOFF) sim signoff/elast.toml droop --corner tt
+
+help:
+	@echo "make main          the main job at tt: calibration, static read and droop reads (about 10 minutes)"
+	@echo "make build         the d_cosim model of the logic and the drawn cells' GDS (about 10 seconds)"
+	@echo "make unit          the unit tests of the host, the model, the benches' scripts and the doc generators"
+	@echo "make test          what CI runs: unit tests, signoff run on every configuration, the pending list"
+	@echo "make signoff       signoff run on every configuration, side by side on the machine's cores"
+	@echo "make pending       print the open items in signoff/pending"
+	@echo "make logic-bench   the logic's self-checking Icarus bench; make logic-reset, its reset test"
+	@echo "make flow-bench    elast_logic through the OpenROAD flow with slow and fast STA (about 3 minutes)"
+	@echo "make layout        draw the ring core and count buffer with Magic; make layout-png, the picture"
+	@echo "make crossings     the blocks' shortest benches where the specification's ranges cross (outside CI)"
+	@echo "make pulse-sweep   gating at every 50 mV from 1.50 to 1.95 V at three corners (outside CI)"
+	@echo "make phase-sweep   gating with the pulsed run's start phase at eight values (outside CI)"
+	@echo "make calibration-records  full 64-cycle calibrations on transistors at every corner (outside CI)"
+	@echo "make tables RUN=... / model-report RUN=... / plots   the documents from a sign-off run in build/signoff"
+	@echo "make clean         remove build/"
 
 clean:
 	rm -rf build

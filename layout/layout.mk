@@ -11,10 +11,10 @@ LAYOUT_CELLS := ring_core count_buffer
 # The scripts take about a second each, so every call redraws both cells. Magic exits
 # with 0 even when a script fails, so the old GDS is removed first and must come back.
 layout:
-	mkdir -p $(LAYOUT_BUILD)
+	@mkdir -p $(LAYOUT_BUILD)
 	@for cell in $(LAYOUT_CELLS); do \
 	    rm -f $(LAYOUT_BUILD)/$$cell.gds; \
-	    echo "magic layout/$$cell.tcl > $(LAYOUT_BUILD)/$$cell.log"; \
+	    echo "layout: Magic draws $$cell from layout/$$cell.tcl (a few seconds), log in $(LAYOUT_BUILD)/$$cell.log"; \
 	    $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl \
 	        < /dev/null > $(LAYOUT_BUILD)/$$cell.log 2>&1; \
 	    if grep -q "^Error" $(LAYOUT_BUILD)/$$cell.log || ! test -s $(LAYOUT_BUILD)/$$cell.gds; then \

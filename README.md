@@ -23,11 +23,12 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which the tests print at the end.
 
 ```
-make main    # reset, 64-cycle calibration, static 1.70 V read and the droop reads at tt
+make help    # every target in one line each
+make main    # reset, 64-cycle calibration, static 1.70 V read and the droop reads at tt (about 10 minutes)
 make test    # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make main` prints the table (`table0` to `table3`), the read counts and the read errors in mV. `make test` is what CI runs. The longer sweeps run outside CI and write their records under `doc/`, failures included:
+`make main` prints one line for each step of the build (the d_cosim model of the logic, then the two drawn cells, about 10 seconds together), with the compiler's and Magic's output in logs under `build/`, whose errors are printed where a step fails, then one line on the droop run, and then signoff's own output: the table (`table0` to `table3`), the read counts and the read errors in mV. `make test` is what CI runs. The longer sweeps run outside CI and write their records under `doc/`, failures included:
 
 ```
 make crossings             # each block's shortest bench where the specification's ranges cross (about 40 min on 8 cores)
