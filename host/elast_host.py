@@ -163,18 +163,18 @@ def whole_cycles(count, start_phase=START_PHASE):
     return count + start_phase - 0.5
 
 
-def read_voltage(cycles, table, window_cycles, pulses, pulse_ns, vref=1.2):
+def read_voltage(cycles, table, window_cycles, pulses, pulse_ns, vref=1.2, clock_ns=CLOCK_NS):
     """Rail voltage of a read of `pulses` apertures of `pulse_ns` that ran `cycles` ring cycles.
 
     `cycles` comes from fine_cycles or whole_cycles. The table is taken over `window_cycles`
-    clocks, free-running and unbiased.
+    periods of the host's clock, `clock_ns` (50 MHz unless given), free-running and unbiased.
     """
-    if len(table) != len(TAP_VOLTS) or min(table) <= 0 or not cycles > 0:
-        raise ValueError(f"unusable table {table} or cycles {cycles}")
+    if len(table) != len(TAP_VOLTS) or min(table) <= 0 or not cycles > 0 or not clock_ns > 0:
+        raise ValueError(f"unusable table {table}, cycles {cycles} or clock period {clock_ns} ns")
     logs = [math.log(entry) for entry in table]
     if any(later <= earlier for earlier, later in zip(logs, logs[1:])):
         raise ValueError(f"calibration table is not increasing: {table}")
-    scaled = cycles * window_cycles * CLOCK_NS / (pulses * pulse_ns)
+    scaled = cycles * window_cycles * clock_ns / (pulses * pulse_ns)
     taps = [volts * vref / 1.2 for volts in TAP_VOLTS]
     return pchip(logs, taps, math.log(scaled))
 

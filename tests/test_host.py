@@ -27,6 +27,24 @@ def whole(count, phase=elast_host.START_PHASE):
     return elast_host.whole_cycles(count, phase)
 
 
+@pytest.mark.parametrize("clock_ns", [20.0, 25.0, 10.0])
+def test_clock_period_sets_the_table_window(clock_ns):
+    # a table taken over 64 periods of a 40 MHz or 100 MHz clock holds 1.25 or 0.5 times the
+    # counts of a 50 MHz one; read with its own period the rail comes back, and read as 50 MHz
+    # a 40 MHz table puts 1.70 V about 250 mV low
+    table = [entry * clock_ns / 20.0 for entry in exponential_table()]
+    count = whole(pulsed_count(1.70))
+    volts = elast_host.read_voltage(count, table, 64, 64, 4.0, clock_ns=clock_ns)
+    assert volts == pytest.approx(1.70, abs=0.005)
+    if clock_ns == 25.0:
+        assert elast_host.read_voltage(count, table, 64, 64, 4.0) < 1.50
+
+
+def test_clock_period_must_be_positive():
+    with pytest.raises(ValueError):
+        elast_host.read_voltage(100.0, exponential_table(), 64, 64, 4.0, clock_ns=0.0)
+
+
 def test_static_read_known_answer():
     volts = elast_host.read_voltage(whole(pulsed_count(1.70)), exponential_table(), 64, 64, 4.0)
     assert volts == pytest.approx(1.70, abs=0.5e-3)
