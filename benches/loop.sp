@@ -98,10 +98,14 @@ let peak = 0
 meas tran peak max v(vring)
 let restart_vcal = 0
 meas tran restart_vcal find v(vcal) at=1850n
+* lowest vring from the reset through the restart, path B closing again at 1990 ns (design review C2)
+let restart_low = 1
+meas tran restart_low min v(vring) from=1850n to=2490n
 set ring_current = "$&ring_current"
 set supply_current = "$&supply_current"
 set peak_vring = "$&peak"
 set restart_vcal = "$&restart_vcal"
+set restart_low = "$&restart_low"
 
 * settling to 2 mV after each event on a 1 ns grid, final value from the last 100 ns of its span
 * A crossing inside that last 100 ns means the event has not settled, and no figure is printed.
@@ -228,6 +232,12 @@ end
 
 * the reset must come on a settled 1.95 V tap, or the restart tests nothing
 let restart_vcal_v = $restart_vcal
+let restart_vring_min_v = $restart_low
+if restart_vcal_v > 1.8 and restart_vring_min_v < 1
+  print restart_vring_min_v
+else
+  echo "restart: vcal was below 1.8 V at the reset or vring never fell, no figure"
+end
 let settle_ns = $settle_all
 let settle_restart_ns = $settle_restart
 if settle_ns < 1e9 and restart_vcal_v > 1.8
