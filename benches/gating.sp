@@ -5,39 +5,9 @@ ELAST gating: 128 apertures of 4 ns against one 512 ns window, vring from vmon a
 .param edge=100p
 .param lead=0
 
-* One ring with its rail path, counter load and bench drivers
-.subckt gating_case aperture_source out vdda vccd ring_preset ring_run vring
-vmon vmon_source 0 {level}
-rsource vmon_source vmon 2
-rcal_string vcal 0 10k
-rpath_a vdda path_a_on 200
-rpath_b vdda path_b_gate 200
-rarmed vccd meas_armed 200
-rcal_run 0 cal_run 200
-raperture aperture_source aperture 100
-xring vmon vcal vring vdda vccd 0 aperture cal_run meas_armed ring_preset ring_run path_a_on path_b_gate
-+ out phase0 phase1 phase2 phase3 phase4 ring_readout
-* host bus on the phase pins
-cbus_phase0 phase0 0 100f
-cbus_phase1 phase1 0 100f
-cbus_phase2 phase2 0 100f
-cbus_phase3 phase3 0 100f
-cbus_phase4 phase4 0 100f
-xgate out vccd 0 0 vccd vccd gclk sky130_fd_sc_hd__dlclkp_1
-xtoggle gclk toggle_n vccd 0 0 vccd vccd toggle toggle_n sky130_fd_sc_hd__dfrbp_1
-.ends gating_case
-
-* Supplies
-vdda vdda_source 0 {vdd}
-rdda vdda_source vdda 5
-vccd vccd_source 0 {vccd}
-rccd vccd_source vccd 2
-
-* Ring reset as the sequencer does it: preset, release, run
-vpreset preset_source 0 pwl(0 {vccd} 15n {vccd} {15n+edge} 0)
-rpreset preset_source ring_preset 200
-vrun run_source 0 pwl(0 0 18n 0 {18n+edge} {vccd})
-rrun run_source ring_run 200
+* The test circuit: each ring with its rail path, counter load and bench drivers, the supplies
+* and the ring reset
+.include gating_case.spice
 
 * Apertures of 4 ns and 512 ns at their 50 % points
 * Both rings resume together at 2600 ns, which lets the bench read the fraction of a cycle.
@@ -73,28 +43,10 @@ let half = logic_rail / 2
 let resume = 2600n
 let ok = 1
 
-* Whole ring cycles before resuming, counted at the buffer output
-let samples = length(time)
-let last = samples - 1
-let prev = samples - 2
-let before = time[1,$&last] lt resume
-let cont_high = v(out_continuous) gt half
-let cont_up = (cont_high[1,$&last] - cont_high[0,$&prev]) gt 0.5
-let cycles_continuous = floor(mean(cont_up * before) * length(before) + 0.5)
-let puls_high = v(out_pulsed) gt half
-let puls_up = (puls_high[1,$&last] - puls_high[0,$&prev]) gt 0.5
-let cycles_pulsed = floor(mean(puls_up * before) * length(before) + 0.5)
-
-* First edges after resuming give the fraction of a cycle each ring had left
-let next_continuous = cycles_continuous + 1
-let after_continuous = cycles_continuous + 2
-let next_pulsed = cycles_pulsed + 1
-let edge_continuous = -1
-let edge_continuous_2 = -1
-let edge_pulsed = -1
-meas tran edge_continuous when v(out_continuous)=$&half rise=$&next_continuous
-meas tran edge_continuous_2 when v(out_continuous)=$&half rise=$&after_continuous
-meas tran edge_pulsed when v(out_pulsed)=$&half rise=$&next_pulsed
+* Whole ring cycles before resuming, counted at the buffer output, and the first edges after
+* resuming, which give the fraction of a cycle each ring had left
+benches/resume_edges.ctl continuous
+benches/resume_edges.ctl pulsed
 if (cycles_continuous < 20) | (edge_continuous < resume) | (edge_pulsed < resume) | (edge_continuous_2 <= edge_continuous)
   echo "error: ring did not run or resume"
   let ok = 0
