@@ -218,7 +218,7 @@ The model's tap copies were compared with the taps bench by hand at tt on the sc
 
 ## Calibration records
 
-`make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record under `doc/` names the commit and command that made it. That record was made on the earlier, unfolded ring core with whole-count reads, and it has not been run again on the folded core with the phase read-out, so this datasheet does not compare it with the present model.
+`make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record under `doc/` names the commit and command that made it, and the model report sets its counts beside the model's. On the folded core with the phase read-out every read at tt and ss_cold is within 8.7 mV, but at ff_hot the counts fall short of the model's from 1.60 V up and the reads reach -37.6 mV (64 pulses, 1.75 V) and -34.5 mV (one aperture, 1.70 V), outside the ±25 mV of the static read. The cause is not found yet; the item stands in the pending list.
 
 ## Plots
 
@@ -242,4 +242,4 @@ The ring core as drawn by `layout/ring_core.tcl`, pictured by `make layout-png` 
 
 ## Open items
 
-Every row that is not met stands in the pending list (`signoff/pending`) with its reason and best figure, and CI prints it after the sign-off runs. The model's static read error is met at every corner. The per-pulse aperture error is missed at ss_cold at both levels, at ff_hot and 1.95 V, and in one mismatch sample (design review, cases C1 and V3), after the trims recorded in the failure note on the folded ring core. The phase read-out's own rows are missed as well: a few held codes of a 128-pulse train that the host cannot place (it refuses such a read), and a fine count up to 0.131 count high at 1.50 V. On the folded core the per-pulse sweep over the rail and the crossings (records under `doc/`) show the per-pulse error worse between the two trimmed levels, up to -104 ps at ss_cold and 1.90 V, and a phase pin left at 0.46 of vccd at ss_rc_low and 1.50 V; the calibration records have not been run on the folded core. A reset during the 1.95 V tap with an immediate release is also listed, because vring dips below the -0.1 V that holds for the other mode changes.
+Every row that is not met stands in the pending list (`signoff/pending`) with its reason and best figure, and CI prints it after the sign-off runs. The model's static read error is met at every corner. The per-pulse aperture error is missed at ss_cold at both levels, at ff_hot and 1.95 V, and in one mismatch sample (design review, cases C1 and V3), after the trims recorded in the failure note on the folded ring core. The phase read-out's own rows are missed as well: a few held codes of a 128-pulse train that the host cannot place (it refuses such a read), and a fine count up to 0.131 count high at 1.50 V. On the folded core the per-pulse sweep over the rail and the crossings (records under `doc/`) show the per-pulse error worse between the two trimmed levels, up to -104 ps at ss_cold and 1.90 V, and a phase pin left at 0.46 of vccd at ss_rc_low and 1.50 V; the calibration records read up to -37.6 mV at ff_hot on transistors, where the model gives 14.9 mV. A reset during the 1.95 V tap with an immediate release is also listed, because vring dips below the -0.1 V that holds for the other mode changes.

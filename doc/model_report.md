@@ -82,3 +82,40 @@ The model's taps are 30 regulator copies at their operating point, each with its
 | 1.95 V | tt | 100.6 | +0.27 | 2.00 | +0.43 | 2.14 |
 | 1.95 V | ss_cold | 85.4 | +0.23 | 2.02 | +0.04 | 2.12 |
 | 1.95 V | ff_hot | 117.6 | +0.30 | 2.00 | +0.64 | 2.13 |
+
+## Against the calibration record
+
+Counts of the model's nominal reads (taps at their means, read at once, no jitter) against the counts of the record's transistor runs at the same rails.
+
+| Corner | Rail (V) | Model, 64 pulses | Record, 64 pulses | Model, one aperture | Record, one aperture |
+|---|---|---|---|---|---|
+| tt | 1.50 | 30 | 31 | 153 | 153 |
+| tt | 1.55 | 34 | 34 | 172 | 172 |
+| tt | 1.60 | 38 | 39 | 190 | 190 |
+| tt | 1.65 | 42 | 41 | 209 | 209 |
+| tt | 1.70 | 45 | 45 | 227 | 227 |
+| tt | 1.75 | 49 | 49 | 246 | 244 |
+| tt | 1.80 | 52 | 52 | 264 | 264 |
+| tt | 1.85 | 56 | 56 | 283 | 281 |
+| tt | 1.90 | 60 | 60 | 301 | 300 |
+| tt | 1.95 | 63 | 64 | 319 | 317 |
+| ss_cold | 1.50 | 21 | 21 | 105 | 106 |
+| ss_cold | 1.55 | 25 | 25 | 125 | 125 |
+| ss_cold | 1.60 | 29 | 28 | 144 | 144 |
+| ss_cold | 1.65 | 32 | 32 | 164 | 164 |
+| ss_cold | 1.70 | 37 | 37 | 184 | 184 |
+| ss_cold | 1.75 | 40 | 40 | 204 | 204 |
+| ss_cold | 1.80 | 44 | 44 | 223 | 223 |
+| ss_cold | 1.85 | 48 | 48 | 243 | 242 |
+| ss_cold | 1.90 | 52 | 51 | 263 | 263 |
+| ss_cold | 1.95 | 55 | 56 | 282 | 282 |
+| ff_hot | 1.50 | 40 | 40 | 200 | 200 |
+| ff_hot | 1.55 | 43 | 44 | 216 | 216 |
+| ff_hot | 1.60 | 47 | 45 | 233 | 233 |
+| ff_hot | 1.65 | 50 | 50 | 249 | 248 |
+| ff_hot | 1.70 | 53 | 53 | 265 | 253 |
+| ff_hot | 1.75 | 56 | 53 | 282 | 276 |
+| ff_hot | 1.80 | 59 | 56 | 297 | 288 |
+| ff_hot | 1.85 | 63 | 60 | 313 | 309 |
+| ff_hot | 1.90 | 66 | 63 | 329 | 321 |
+| ff_hot | 1.95 | 69 | 66 | 345 | 340 |
