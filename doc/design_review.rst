@@ -310,9 +310,11 @@ Review of the third landing and of the plan for the phase read-out
 -------------------------------------------------------------------
 
 Commit e514778 was read as netlists, benches, model, logic and flow, and its CI was run again on
-a clean clone. V1 to V4 below are the findings on the ring core, the read and the CI time. V5 to
-V11 (model checks, logic timing, a quiet first run) are not taken up here yet. P1 to P6 were
-found in the plan for the phase read-out, and P6 by a probe of the held nodes afterwards.
+a clean clone. V1 to V4 below are the findings on the ring core, the read and the CI time. Of V5
+to V11 (model checks, logic timing, a quiet first run), V6, V11 and the restart case of C2 are
+taken up in part, in the rows at the end of the table; V5 and V7 to V10 are not taken up yet. P1
+to P6 were found in the plan for the phase read-out, and P6 by a probe of the held nodes
+afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +405,25 @@ found in the plan for the phase read-out, and P6 by a probe of the held nodes af
        refuses any other code.
      - row gating_unplaced_codes over all 128 holds at 1.50 and 1.95 V, every corner (pending),
        host tests of a placed and an invalid code.
+   * - V6
+     - The model's tests passed with the creep sign negated, drift in one direction only and
+       drift's worst taken as a signed minimum; the host's clock period was fixed at 20 ns.
+     - model figure wrong both ways
+     - Tests for each of the three, with unequal values in both orders; the host's clock period
+       is a parameter with the 50 MHz default. The drift runs use the ring runs' eight levels.
+     - tests/test_model.py (creep direction, drift both ways, worst of either sign) and
+       tests/test_host.py (clock period).
+   * - V11
+     - A first ``make main`` printed two screens of compiler lines, then nothing for minutes.
+     - first use
+     - One line for each build step with what runs and roughly how long, the compiler's and
+       Magic's output in logs under build/, one line on the droop run; ``make help`` lists the
+       targets.
+     - ``make main`` on a fresh copy of the tree, read as printed.
+   * - C2, restart
+     - A reset during the 1.95 V tap with an immediate release takes vring to -0.110 V when
+       path B closes again.
+     - junctions forward-biased
+     - Not mended yet.
+     - row vring_restart_min on the loop bench at every corner (pending: -0.110 V at ss_cold,
+       -0.108 V at tt, -0.093 V at ff_hot).
