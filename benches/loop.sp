@@ -232,18 +232,20 @@ end
 
 * the reset must come on a settled 1.95 V tap, or the restart tests nothing
 let restart_vcal_v = $restart_vcal
-let restart_vring_min_v = $restart_low
-if restart_vcal_v > 1.8 and restart_vring_min_v < 1
-  print restart_vring_min_v
-else
-  echo "restart: vcal was below 1.8 V at the reset or vring never fell, no figure"
-end
 let settle_ns = $settle_all
 let settle_restart_ns = $settle_restart
 if settle_ns < 1e9 and restart_vcal_v > 1.8
   print restart_vcal_v settle_restart_ns settle_ns
 else
   echo "settling: an event did not settle or vcal was below 1.8 V at the reset, no figure"
+end
+
+* lowest vring through the restart, on a reset that came on the 1.95 V tap
+let restart_vring_min_v = $restart_low
+if restart_vcal_v > 1.8 and restart_vring_min_v < 1
+  print restart_vring_min_v
+else
+  echo "restart: vcal was below 1.8 V at the reset or vring never fell, no figure"
 end
 .endc
 .end
