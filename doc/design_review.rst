@@ -338,8 +338,9 @@ afterwards.
        train on a ring of its own, and the planted fault that must move a model figure runs
        the model's tap runs alone (bench model_taps) in place of the whole model. What was
        tried and dropped is in the failure note "Run time bought with looser simulation".
-     - the README's bench minutes from the clean-clone sign-off of 34bf20c: 27.1 minutes,
-       never more than 8 runs; droop still takes 8.8 minutes, over half its limit.
+     - the README's bench minutes from the clean-clone sign-offs of 34bf20c and 1638fd2:
+       27.1 and 26.5 minutes, never more than 8 runs; droop took 8.8 and 7.3 minutes and the
+       model 6.6 and 7.5, so both sit at about half their limit.
    * - V2
      - A 64-aperture read resolves whole counts only, 14 to 25 mV each.
      - blocks static_read_error

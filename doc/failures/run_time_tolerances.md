@@ -13,4 +13,4 @@ Tried and dropped, because the figure moved more than the time saved was worth:
 - droop with steps of up to 1 ns: a quarter fewer time points but hardly faster, since the gaps are cheap, and the 15 ns droop read moved by 5 mV.
 - cal16 with steps of up to 1 ns: 6 % faster, static read moved by 1.6 mV. Gear integration made it slower.
 
-What is left is the ring itself: in droop most of the time goes into the 64-cycle calibration windows, where the ring runs without a break. The droop run stays near 8.5 minutes with the rest of CI beside it, which is more than half its limit; that is written down as open in the README.
+What is left is the ring itself: in droop most of the time goes into the 64-cycle calibration windows, where the ring runs without a break. The droop run took 8.8 and 7.3 minutes in two clean-clone CI runs with the rest of CI beside it, about half its limit, and the model's tt run 6.6 and 7.5 minutes; the README writes both down as open.
