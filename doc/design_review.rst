@@ -414,6 +414,25 @@ afterwards.
        is a parameter with the 50 MHz default. The drift runs use the ring runs' eight levels.
      - tests/test_model.py (creep direction, drift both ways, worst of either sign) and
        tests/test_host.py (clock period).
+   * - V7
+     - The sequencer cleared the counter on the clock edge that stored the last table entry,
+       a hold race that STA does not time.
+     - wrong 1.95 V entry
+     - The calibration tail enters the preset on the store edge, and the counter is cleared
+       from the preset's first edge on, one cycle after the store.
+     - logic bench: at every store the counter must still hold the stored count, and the
+       count_reset_b level is checked cycle by cycle against the sequence.
+   * - V9
+     - After a count_clear the counter's reset was released on the edge that armed the
+       aperture, 8 cycles after the clear where the datasheet implied 6, so an aperture inside
+       the latency could be counted in part.
+     - wrong first read
+     - The counter is released with ring_run, a cycle before the aperture is armed. The
+       datasheet and the logic's README give the latency (armed at most 8 cycles, 160 ns, after
+       count_clear rises) and the rule that the first aperture waits 9 cycles (180 ns).
+     - logic bench: the clear cases check the release a cycle before arming and the 160 ns, and
+       a short aperture inside the latency and one held past the arming edge must count nothing
+       and leave the preset phase, so the next read equals the first.
    * - V11
      - A first ``make main`` printed two screens of compiler lines, then nothing for minutes.
      - first use

@@ -41,7 +41,7 @@ module elast_logic (
     DRAIN,
     PRESET,
     RESTART,
-    RELEASE,
+    ARM,
     MEASURE
   } state_t;
 
@@ -185,22 +185,24 @@ module elast_logic (
           reg_en <= 1'b0;
           tap_en <= '0;
           if (timer == 6'd0) begin
-            cal_run       <= 1'b0;
-            path_b_en     <= 1'b0;
-            ring_preset   <= 1'b1;
-            ring_run      <= 1'b0;
-            count_reset_b <= 1'b0;
-            timer         <= 6'(PRESET_CYCLES - 1);
-            state         <= PRESET;
+            cal_run     <= 1'b0;
+            path_b_en   <= 1'b0;
+            ring_preset <= 1'b1;
+            ring_run    <= 1'b0;
+            timer       <= 6'(PRESET_CYCLES - 1);
+            state       <= PRESET;
           end else begin
             timer <= timer - 6'd1;
           end
         end
 
-        // Ring phase reset, on path A
+        // Ring phase reset on path A. The counter is cleared from the first preset
+        // edge on, because the calibration tail enters here on the edge that stores
+        // the last table entry.
         PRESET: begin
-          path_a_en <= 1'b1;
-          window    <= 1'b1;
+          path_a_en     <= 1'b1;
+          window        <= 1'b1;
+          count_reset_b <= 1'b0;
           if (timer == 6'd0) begin
             ring_preset <= 1'b0;
             state       <= RESTART;
@@ -209,14 +211,16 @@ module elast_logic (
           end
         end
 
+        // The counter is released a cycle ahead of arming, so the first gated edge
+        // of a read never races its reset
         RESTART: begin
-          ring_run <= 1'b1;
-          state    <= RELEASE;
+          ring_run      <= 1'b1;
+          count_reset_b <= 1'b1;
+          state         <= ARM;
         end
 
-        // Release the counter, and arm once the aperture has been seen low
-        RELEASE: begin
-          count_reset_b <= 1'b1;
+        // Arm once the aperture has been seen low
+        ARM: begin
           if (!aperture_high) begin
             meas_armed <= 1'b1;
             state      <= MEASURE;
@@ -225,12 +229,11 @@ module elast_logic (
 
         MEASURE: begin
           if (clear_pending && !aperture_high) begin
-            meas_armed    <= 1'b0;
-            ring_preset   <= 1'b1;
-            ring_run      <= 1'b0;
-            count_reset_b <= 1'b0;
-            timer         <= 6'(PRESET_CYCLES - 1);
-            state         <= PRESET;
+            meas_armed  <= 1'b0;
+            ring_preset <= 1'b1;
+            ring_run    <= 1'b0;
+            timer       <= 6'(PRESET_CYCLES - 1);
+            state       <= PRESET;
           end
         end
       endcase

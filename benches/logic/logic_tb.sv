@@ -142,7 +142,7 @@ module logic_tb;
     run_cal  = n >= 7 && n < last_store;
     run_ring = (n >= 7 && n < last_store) || n >= last_store + 3;
     preset   = n >= last_store && n < last_store + 2;
-    clear_b  = !clearing && !(n >= last_store && n < last_store + 4);
+    clear_b  = !clearing && !(n >= last_store + 1 && n < last_store + 3);
     armed    = n >= last_store + 4;
     done     = n >= last_store + 5;
 
@@ -243,6 +243,10 @@ module logic_tb;
           if (dut.entry[k] !== held_count || held_count !== 12'(held_edges))
             fail($sformatf("%s: tap %0d stored %0d, counter %0d, gated edges %0d", label, k,
                            dut.entry[k], held_count, held_edges));
+
+          // The clear must come a cycle after the store, never on its edge
+          if (!count_reset_b || count !== held_count)
+            fail($sformatf("%s: counter cleared on the edge that stores tap %0d", label, k));
         end
       end
     end
@@ -282,10 +286,11 @@ module logic_tb;
                k == 0 ? 26 : open - 2, open, open + length, open + length + 2);
     end
     open = 27 + 3 * period + length + 2;
-    $display("  regulator off at %0d; last store, ring halted, path B off, preset on at %0d; path A on at %0d",
-             open - 1, open, open + 1);
-    $display("  preset off at %0d, ring_run at %0d, counter released and meas_armed at %0d, cal_done at %0d",
-             open + 2, open + 3, open + 4, open + 5);
+    $display("  regulator off at %0d; last store, ring halted, path B off, preset on at %0d",
+             open - 1, open);
+    $display("  path A on and counter cleared at %0d, preset off at %0d", open + 1, open + 2);
+    $display("  ring_run and counter released at %0d, meas_armed at %0d, cal_done at %0d",
+             open + 3, open + 4, open + 5);
   endtask
 
   // A pulse train on the aperture pin, not related to the clock
@@ -300,6 +305,8 @@ module logic_tb;
 
   // Clear by the host, and the ring phase reset that goes with it
   task automatic check_clear(input int hold_cycles, input string label);
+    realtime clear_time;
+    realtime armed_time;
     int waited;
     int seen_run;
     int seen_release;
@@ -307,6 +314,7 @@ module logic_tb;
 
     @(negedge clk);
     #3 count_clear = 1'b1;
+    clear_time = $realtime;
     fork
       begin
         repeat (hold_cycles) @(posedge clk);
@@ -324,8 +332,8 @@ module logic_tb;
       fail($sformatf("%s: no ring preset after count_clear", label));
       return;
     end
-    if (ring_run || count_reset_b || meas_armed)
-      fail($sformatf("%s: preset starts without stopping ring_run, counter and aperture", label));
+    if (ring_run || meas_armed)
+      fail($sformatf("%s: preset starts without stopping ring_run and the aperture", label));
 
     seen_run = -1;
     seen_release = -1;
@@ -334,16 +342,74 @@ module logic_tb;
       @(posedge clk);
       #1;
       if (n == 1 && !ring_preset) fail($sformatf("%s: preset shorter than 2 cycles", label));
+      if (n == 1 && count_reset_b) fail($sformatf("%s: counter not cleared in the preset", label));
       if (n >= 2 && ring_preset) fail($sformatf("%s: preset longer than 2 cycles", label));
       if (ring_run && seen_run < 0) seen_run = n;
       if (count_reset_b && seen_release < 0) seen_release = n;
-      if (meas_armed && seen_armed < 0) seen_armed = n;
+      if (meas_armed && seen_armed < 0) begin
+        seen_armed = n;
+        armed_time = $realtime - 1.0;
+      end
       if (!cal_done || !path_a_en || !window) fail($sformatf("%s: left measurement mode", label));
     end
-    if (seen_run != 3 || seen_release != 4 || seen_armed != 4)
-      fail($sformatf("%s: ring_run at %0d, counter release at %0d, armed at %0d after the preset (3, 4, 4)",
+    if (seen_run != 3 || seen_release != 3 || seen_armed != 4)
+      fail($sformatf("%s: ring_run at %0d, counter release at %0d, armed at %0d after the preset (3, 3, 4)",
                      label, seen_run, seen_release, seen_armed));
+    if (seen_armed > 0 && armed_time - clear_time > 8 * CLOCK_NS)
+      fail($sformatf("%s: armed %0.1f ns after count_clear, the datasheet gives 160 ns", label,
+                     armed_time - clear_time));
     if (count !== 12'd0) fail($sformatf("%s: counter holds %0d after the clear", label, count));
+  endtask
+
+  // Apertures inside the clear latency: a short one ends before arming, a long one
+  // holds arming off. Neither may count, and the preset phase must survive both.
+  task automatic check_early_apertures(input string label);
+    int      edges_at_preset;
+    int      waited;
+
+    @(negedge clk);
+    #3 count_clear = 1'b1;
+    repeat (2) @(posedge clk);
+    #3 count_clear = 1'b0;
+
+    waited = 0;
+    while (!ring_preset && waited < 10) begin
+      @(posedge clk);
+      #1;
+      waited++;
+    end
+    if (!ring_preset) begin
+      fail($sformatf("%s: no ring preset after count_clear", label));
+      return;
+    end
+    edges_at_preset = ring.rising_edges;
+
+    // Short pulse across the next edge, so the synchroniser sees it
+    @(posedge clk);
+    #18 aperture = 1'b1;
+    #4 aperture = 1'b0;
+    wait (meas_armed);
+    if (count !== 12'd0 || ring.rising_edges != edges_at_preset)
+      fail($sformatf("%s: short aperture in the latency counted %0d", label, count));
+
+    // Long pulse from inside the latency past the arming edge
+    @(negedge clk);
+    #3 count_clear = 1'b1;
+    repeat (2) @(posedge clk);
+    #3 count_clear = 1'b0;
+    wait (ring_preset);
+    edges_at_preset = ring.rising_edges;
+    @(posedge clk);
+    #5 aperture = 1'b1;
+    repeat (10) @(posedge clk);
+    #1;
+    if (meas_armed) fail($sformatf("%s: armed while the aperture was high", label));
+    #4 aperture = 1'b0;
+    repeat (4) @(posedge clk);
+    #1;
+    if (!meas_armed) fail($sformatf("%s: not armed after the long aperture fell", label));
+    if (count !== 12'd0 || ring.rising_edges != edges_at_preset)
+      fail($sformatf("%s: long aperture in the latency counted %0d", label, count));
   endtask
 
   // Count of a pulse train, read with the ring halted
@@ -384,6 +450,14 @@ module logic_tb;
     if (first_read != second_read)
       fail($sformatf("reads from a reset phase differ: %0d and %0d", first_read, second_read));
     check_clear(1, "one-cycle clear");
+
+    // Apertures sent inside the clear latency
+    check_early_apertures("aperture in the clear latency");
+    check_read(32, 4.0, second_read, "read after apertures in the latency");
+    if (first_read != second_read)
+      fail($sformatf("read after apertures in the latency %0d, from a reset phase %0d",
+                     second_read, first_read));
+    check_clear(1, "clear after apertures in the latency");
 
     // count_clear while the aperture runs the ring waits for the aperture to fall
     @(negedge clk);

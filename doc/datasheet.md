@@ -85,7 +85,7 @@ In the clean-clone sign-off of 1638fd2 the cal16 bench gave cal_done 3.48 us aft
 A read goes as follows:
 
 1. After cal_done, read the four table entries through table_select and table_count.
-2. With aperture low, pulse count_clear. The clear is synchronised (two cycles), then presets the ring phase and re-arms the aperture four cycles later. Apertures before that are not counted. The droop testbench leaves 320 ns from the rising edge of count_clear to its first aperture.
+2. With aperture low, pulse count_clear, and wait at least 9 clock cycles (180 ns) from its rising edge before the first aperture. The clear is synchronised, presets the ring phase and clears the counter, and the aperture is armed again at most 8 cycles (160 ns) after count_clear rises. An aperture inside that latency is not counted, but one that rises in the last two cycles before arming can be counted in part, so the wait has no exception. The droop testbench leaves 320 ns.
 3. Send the aperture train, for example 64 pulses of 4 ns, each placed on the PWM edge of interest. The ring runs only while aperture is high.
 4. With aperture low, read count and phase[4:0].
 5. Turn count and phase into volts on the host (`host/elast_host.py`, fine_cycles and read_voltage).

@@ -52,11 +52,11 @@ Cycle n below is the n-th rising clock edge after rst_n rises, counting from 0. 
 | tap 2 clear, window open, close, store | 107, 109, 125, 127 | 203, 205, 269, 271 |
 | tap 3 clear, window open, close | 148, 150, 166 | 292, 294, 358 |
 | reg_en and tap_en fall | 167 | 359 |
-| tap 3 stored. cal_run, path_b_en and ring_run fall, ring_preset rises, counter cleared | 168 | 360 |
-| path_a_en rises, window opens for good | 169 | 361 |
+| tap 3 stored. cal_run, path_b_en and ring_run fall, ring_preset rises | 168 | 360 |
+| path_a_en rises, window opens for good, counter cleared | 169 | 361 |
 | ring_preset falls | 170 | 362 |
-| ring_run rises | 171 | 363 |
-| count_reset_b and meas_armed rise | 172 | 364 |
+| ring_run and count_reset_b rise | 171 | 363 |
+| meas_armed rises | 172 | 364 |
 | cal_done rises | 173 | 365 |
 
 A clear during calibration holds count_reset_b low for one cycle, two cycles before the window opens, while the gate is closed. With 16-cycle windows cal_done comes at most 3.48 us after the release (3.47 us in the testbenches, first edge 10 ns after the release).
@@ -67,12 +67,15 @@ The aperture is armed one cycle before cal_done, and only once the synchronised 
 
 Each counter clear with the ring halted also resets the ring phase, so a read starts from a known phase (finding R5):
 
-1. ring_preset rises and ring_run, count_reset_b and meas_armed fall.
-2. Two cycles later ring_preset falls.
-3. One cycle later ring_run rises.
-4. One cycle later count_reset_b and meas_armed rise.
+1. ring_preset rises, and ring_run and meas_armed fall.
+2. One cycle later count_reset_b falls and clears the counter.
+3. One cycle later ring_preset falls.
+4. One cycle later ring_run and count_reset_b rise.
+5. One cycle later meas_armed rises, once aperture has been seen low.
 
-The calibration tail runs the same steps. count_clear is synchronised and taken on its rising edge, only in measurement mode. A clear asked for while aperture is high waits until aperture has been seen low. Once started, the steps run to the end even if count_clear falls on the way, and one rising edge gives one clear.
+The calibration tail runs the same steps. It enters them on the edge that stores the last table entry, which is why the counter is cleared one cycle into the preset and not at its start. The counter is released a cycle before the aperture is armed, so the first gated edge of a read never races the reset.
+
+meas_armed falls three cycles and rises seven cycles after the first clk edge that samples count_clear high. That edge comes at most one cycle after count_clear rises, so the aperture is armed at most 160 ns after count_clear rises (8 cycles). An aperture inside that latency is not counted in the read. If it comes before the preset it runs the ring and is cleared with the counter. After the preset meas_armed is low, so the ring does not run, and a pulse that the synchroniser sees holds off arming until it has been seen low. The one case that can count in part is a pulse that rises within two cycles of arming, before the synchroniser has seen it, so the host must send no aperture within 9 cycles (180 ns) of the rising edge of count_clear. count_clear is synchronised and taken on its rising edge, only in measurement mode. A clear asked for while aperture is high waits until aperture has been seen low. Once started, the steps run to the end even if count_clear falls on the way, and one rising edge gives one clear.
 
 ## Timing exceptions
 
@@ -111,4 +114,4 @@ During the windows ngspice prints "XSPICE time is behind vtime" when it rejects 
 | make logic-bench | benches/logic/logic_tb.sv around benches/logic/ring_model.sv | failures |
 | make logic-reset | benches/logic/reset_tb.sv | unknown_outputs |
 
-The ring model stands in for ring_core, the clock gate and the bit 0 flop. It runs at 150, 200, 250 and 300 MHz on taps 0 to 3 and at 220 MHz on path A. It keeps its phase while enable is low and returns to phase zero on a preset. The testbench checks every output against the sequence above, cycle by cycle, for a 64-cycle and a 16-cycle calibration. It also checks that each stored count equals the gated ring edges and is within one count of the ring frequency times the window. The other cases are the mode changes of finding R8 (short_window toggled at each tap and in the middle of windows, count_clear pulsed during calibration, aperture high through cal_done), host clears released in the middle of the preset and one cycle long, a clear asked for while aperture runs the ring, two reads of the same pulse train from a reset phase, and a reset during measurement. The reset test starts with every flop unknown, asserts rst_n with no clock and then with eight clocks, and counts the output bits that were ever unknown through the first 200 cycles after the release.
+The ring model stands in for ring_core, the clock gate and the bit 0 flop. It runs at 150, 200, 250 and 300 MHz on taps 0 to 3 and at 220 MHz on path A. It keeps its phase while enable is low and returns to phase zero on a preset. The testbench checks every output against the sequence above, cycle by cycle, for a 64-cycle and a 16-cycle calibration. It also checks that each stored count equals the gated ring edges and is within one count of the ring frequency times the window, and that the counter is not yet cleared on the edge that stores it. The other cases are the mode changes of finding R8 (short_window toggled at each tap and in the middle of windows, count_clear pulsed during calibration, aperture high through cal_done), host clears released in the middle of the preset and one cycle long, apertures sent inside the clear latency (a short one and one held past the arming edge, neither of which may count or move the preset phase), a clear asked for while aperture runs the ring, two reads of the same pulse train from a reset phase, and a reset during measurement. The reset test starts with every flop unknown, asserts rst_n with no clock and then with eight clocks, and counts the output bits that were ever unknown through the first 200 cycles after the release.
