@@ -1,7 +1,8 @@
 """Model bench: block runs at the corner in signoff's run folder, then the model's figures.
 
 With the argument taps, only the ring runs that set the regulator copies' load and the copies
-themselves run, and only the tap figures are printed."""
+themselves run, and only the tap figures are printed. With the argument between, only the ring runs
+and the 64-cycle apertures at levels between theirs run, and only the agreement there is printed."""
 
 import os
 import re
@@ -20,6 +21,7 @@ DRIFT_LEVELS = RING_LEVELS
 PULSE_LEVELS = (1.50, 1.55, 1.60, 1.65, 1.72, 1.80, 1.87, 1.95)
 JITTER_LEVELS = (1.50, 1.65, 1.80, 1.95)
 AGREEMENT_LEVELS = (1.50, 1.80, 1.95)
+BETWEEN_LEVELS = (1.55, 1.65, 1.85)
 TRAINS = (4, 16)
 CREEP_PULSES = 16
 CREEP_LEVEL = 1.95
@@ -149,9 +151,9 @@ def ring_runs(runner, temperature=None, tag="", levels=RING_LEVELS, guide=None):
     return model.Ring(levels, periods, phases, shares), codes, rails, currents
 
 
-def window_counts(runner):
+def window_counts(runner, levels=AGREEMENT_LEVELS):
     counts = []
-    for level in AGREEMENT_LEVELS:
+    for level in levels:
         name = f"window_{level:.2f}"
         values = runner.run(name, "window.sp", {"level": level, "edge": EDGE, "window": f"{model.WINDOW_NS:g}n"})
         counts.append(need(values, ["count"], name)[0])
@@ -310,6 +312,27 @@ def tap_run(runner):
     return tap_figures(*tap_statistics(runner, currents))
 
 
+def agreement_figures(ring, levels, core_counts):
+    """The model's 64-cycle counts against the core's at the given levels, and the largest difference."""
+    model_counts = [model.expected_count(ring, level) for level in levels]
+    found = {"agreement_pct": model.agreement_pct(model_counts, core_counts)}
+    for level, counted, modelled in zip(levels, core_counts, model_counts):
+        found[f"core_count_{round(level * 100)}"] = counted
+        found[f"model_count_{round(level * 100)}"] = modelled
+        found[f"model_integer_count_{round(level * 100)}"] = model.preset_count(ring, level, model.WINDOW_NS)
+    return found
+
+
+def between_run(runner):
+    """The model's counts at levels between its ring runs' own, where it interpolates, against the
+    core's 64-cycle apertures there. The ring runs are the whole model's, so the counts are its own."""
+    ring = ring_runs(runner)[0]
+    return agreement_figures(ring, BETWEEN_LEVELS, window_counts(runner, BETWEEN_LEVELS))
+
+
+PARTS = {"taps": tap_run, "between": between_run}
+
+
 def figures(measured, folder=None):
     """The model's figures at one corner, and its curves in `folder` when one is given."""
     phase_interface()
@@ -321,8 +344,7 @@ def figures(measured, folder=None):
     curve = model.error_curve(corner)
     static = model.worst_of(curve)
     drift = model.worst_of([row for other in measured.drift_rings for row in model.error_curve(corner, other)])
-    model_counts = [corner.expected_count(level) for level in AGREEMENT_LEVELS]
-    agreement = model.agreement_pct(model_counts, measured.core_counts)
+    agreement = agreement_figures(ring, AGREEMENT_LEVELS, measured.core_counts)
 
     if folder:
         write_csv(folder, "frequency.csv", "vring_v,frequency_mhz",
@@ -334,13 +356,10 @@ def figures(measured, folder=None):
     found = {"static_error_mv": abs(static), "static_error_signed_mv": static,
              "static_error_window_mv": max(abs(row[1]) for row in curve),
              "static_error_pulses_mv": max(abs(row[2]) for row in curve),
-             "drift_error_mv": abs(drift), "agreement_pct": agreement,
+             "drift_error_mv": abs(drift), "agreement_pct": agreement["agreement_pct"],
              "creep_counts": measured.creep_counts,
              "state_weight_error_pct": model.state_weight_error(ring, PULSE_LEVELS) * 100}
-    for level, counted, modelled in zip(AGREEMENT_LEVELS, measured.core_counts, model_counts):
-        found[f"core_count_{round(level * 100)}"] = counted
-        found[f"model_count_{round(level * 100)}"] = modelled
-        found[f"model_integer_count_{round(level * 100)}"] = corner.model_count(level)
+    found.update(agreement)
     for level, error in zip(PULSE_LEVELS, measured.pulse_errors_ps):
         found[f"pulse_error_ps_{round(level * 100)}"] = error
     for level, sigma in zip(JITTER_LEVELS, measured.stage_sigmas):
@@ -361,11 +380,11 @@ def main():
         return 1
 
     part = sys.argv[1:]
-    if part not in ([], ["taps"]):
-        print(f"model: unknown part {' '.join(part)} (none for the whole model, or taps)", file=sys.stderr)
+    if part and (len(part) != 1 or part[0] not in PARTS):
+        print(f"model: unknown part {' '.join(part)} (none for the whole model, taps or between)", file=sys.stderr)
         return 1
     try:
-        found = tap_run(runner) if part else figures(Measured(runner, temperature), folder)
+        found = PARTS[part[0]](runner) if part else figures(Measured(runner, temperature), folder)
     except (RunFailed, ValueError, subprocess.TimeoutExpired) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1

@@ -150,6 +150,12 @@ def preset_count(ring, volts, time_ns, extra=0.0):
     return ring.stop(volts, time_ns * ring.frequency_ghz(volts) + extra)[0]
 
 
+def expected_count(ring, volts, time_ns=WINDOW_NS):
+    """A preset count before it is cut to whole cycles: what the model expects on average when the
+    fraction of a cycle left at the end is not known to better than a few hundredths of a count."""
+    return time_ns * ring.frequency_ghz(volts) - ring.start_phase(volts) + 0.5
+
+
 def host_cycles(ring, volts, time_ns, extra=0.0):
     """Cycles that the host makes of a read's count and held state, with the state weights and start
     offset of its own, which come from tt."""
@@ -264,15 +270,6 @@ class Corner:
                 if abs(error) > abs(worst):
                     worst = error
         return worst
-
-    def model_count(self, volts):
-        """The model's 64-cycle count of one aperture from the preset."""
-        return preset_count(self.ring, volts, WINDOW_NS)
-
-    def expected_count(self, volts):
-        """The same count before it is cut to whole cycles: what the model expects on average when the
-        fraction of a cycle left at the end is not known to better than a few hundredths of a count."""
-        return WINDOW_NS * self.ring.frequency_ghz(volts) - self.ring.start_phase(volts) + 0.5
 
 
 def rails(low=1.50, high=1.95, step=0.01):

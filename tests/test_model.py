@@ -366,6 +366,70 @@ def test_pulse_log_without_the_period_fails(tmp_path, monkeypatch):
         bench.pulse_errors(runner, exponential_ring())
 
 
+def between_runner(tmp_path, monkeypatch, windows, ring_log="ring_5ns.log"):
+    """A runner whose ngspice prints one ring log at every ring level and the given window log at each
+    level between them; a level left out of `windows` prints nothing."""
+    cases = "".join(f"  *window_{level:.2f}.sp) cat {os.path.join(CASES, log)};;\n" for level, log in windows.items())
+    return script_runner(tmp_path, monkeypatch, f"case \"$2\" in\n"
+                         f"  *ring_*.sp) cat {os.path.join(CASES, ring_log)};;\n{cases}"
+                         f"  *) ;;\nesac")
+
+
+def between_part(runner, monkeypatch):
+    """The bench's environment and arguments for the part between, in the runner's folder."""
+    monkeypatch.setenv("SIGNOFF_DIR", runner.folder)
+    monkeypatch.setenv("SIGNOFF_HEADER", runner.header)
+    monkeypatch.setenv("SIGNOFF_NETLIST", runner.netlist)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(sys, "argv", ["bench.py", "between"])
+
+
+def test_between_levels_lie_between_the_ring_levels():
+    for level in bench.BETWEEN_LEVELS:
+        assert min(bench.RING_LEVELS) < level < max(bench.RING_LEVELS)
+        assert all(abs(level - ring_level) > 0.01 for ring_level in bench.RING_LEVELS)
+
+
+@pytest.mark.parametrize("low, high", [("window_254.log", "window_258.log"), ("window_258.log", "window_254.log")])
+def test_between_takes_the_worst_level_in_either_order(tmp_path, monkeypatch, low, high):
+    # a 5 ns ring whose first counted edge comes 0.34 of a period after enable, less 0.2 ns of output
+    # delay: 1280 / 5 - 0.30 + 0.5 = 256.2 counts at every level, 0.866 % above 254 and 0.698 % below 258
+    runner = between_runner(tmp_path, monkeypatch, {1.55: low, 1.65: "window_256.log", 1.85: high})
+    found = bench.between_run(runner)
+    assert found["agreement_pct"] == pytest.approx(2.2 / 254 * 100, abs=1e-6)
+    assert found["model_count_165"] == pytest.approx(256.2, abs=1e-9)
+    assert found["model_integer_count_185"] == 256
+    assert found["core_count_155"] == (254 if low == "window_254.log" else 258)
+    assert found["core_count_165"] == 256
+    assert found["core_count_185"] == (258 if low == "window_254.log" else 254)
+
+
+def test_between_part_prints_its_figures(tmp_path, monkeypatch, capsys):
+    runner = between_runner(tmp_path, monkeypatch, {1.55: "window_256.log", 1.65: "window_256.log",
+                                                    1.85: "window_258.log"})
+    between_part(runner, monkeypatch)
+    assert bench.main() == 0
+    printed = host.figures(capsys.readouterr().out)
+    assert printed["agreement_pct"] == pytest.approx(1.8 / 258 * 100, abs=1e-4)
+    assert printed["core_count_185"] == 258 and printed["model_count_155"] == pytest.approx(256.2, abs=1e-4)
+    assert sorted(name for name in os.listdir(runner.folder) if name.startswith("window")) == [
+        f"window_{level:.2f}.{kind}" for level in (1.55, 1.65, 1.85) for kind in ("log", "sp")]
+
+
+@pytest.mark.parametrize("windows, ring_log, failure", [
+    ({1.55: "window_256.log", 1.85: "window_256.log"}, "ring_5ns.log", bench.RunFailed),
+    ({1.55: "window_256.log", 1.65: "window_256.log", 1.85: "window_empty.log"}, "ring_5ns.log", bench.RunFailed),
+    ({1.55: "window_256.log", 1.65: "window_garbled.log", 1.85: "window_256.log"}, "ring_5ns.log", ValueError),
+    ({1.55: "window_256.log", 1.65: "window_256.log", 1.85: "window_256.log"}, "ring_no_phase.log", bench.RunFailed)])
+def test_between_with_a_missing_or_garbled_run_fails(tmp_path, monkeypatch, capsys, windows, ring_log, failure):
+    runner = between_runner(tmp_path, monkeypatch, windows, ring_log)
+    with pytest.raises(failure):
+        bench.between_run(runner)
+    between_part(runner, monkeypatch)
+    assert bench.main() == 1
+    assert "agreement_pct" not in capsys.readouterr().out
+
+
 def pin_crossings(shares, periods=3, period=10.0, start=0.0):
     """Crossings of the five phase pins of a ring whose states have the given shares."""
     crossings, time, rising = [], start, {3: True, 4: False, 0: True, 1: False, 2: True}
