@@ -126,7 +126,7 @@ The ring bench in the same run finds the ten held states in the host's order at 
 
 ## Read model
 
-The static read accuracy that the specification asks for is judged by the read model under `model/`. The model says a count is the ring's frequency at its rail times the time the ring runs, and its bench (`model/bench.py`, bench model) measures every parameter at the corner being signed off: f(V), the start phase and the ten state shares from short ring runs at eight levels, the per-pulse error with vring recovery as the slope between trains of 4 and 16 pulses at eight levels, each train on a ring of its own and both resuming at one time (so that a one-time start or stop offset cancels), hold creep over the 300 us read-time limit, tap mean and sigma from 30 regulator copies that each draw their own mismatch, loaded by a current sink at the running ring's current from the same run, and jitter from .noise of one ring stage (an estimate). It then scans the rail from 1.50 to 1.95 V in 10 mV steps, reads it through the host's own conversion as one 64-cycle aperture and as 64 pulses of 4 ns, places each read's stop in the state that the corner's shares give and lets the host convert it with its fixed tt weights, and prints the worst error over every combination of tap extremes and table counts. A read between two sampled per-pulse levels takes the worse neighbour. The same reads 40 C from the calibration temperature give the drift figure, and the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's count of one 1280 ns aperture in the same run.
+The static read accuracy that the specification asks for is judged by the read model under `model/`. The model says a count is the ring's frequency at its rail times the time the ring runs, and its bench (`model/bench.py`, bench model) measures every parameter at the corner being signed off: f(V), the start phase and the ten state shares from short ring runs at eight levels, the per-pulse error with vring recovery as the slope between trains of 4 and 16 pulses at eight levels, each train on a ring of its own and both resuming at one time (so that a one-time start or stop offset cancels), hold creep over the 300 us read-time limit, tap mean and sigma from 30 regulator copies that each draw their own mismatch, loaded by a current sink at the running ring's current from the same run, and jitter from .noise of one ring stage (an estimate). It then scans the rail from 1.50 to 1.95 V in 10 mV steps, reads it through the host's own conversion as one 64-cycle aperture and as 64 pulses of 4 ns, places each read's stop in the state that the corner's shares give and lets the host convert it with its fixed tt weights, and prints the worst error over every combination of tap extremes and table counts. A read between two sampled per-pulse levels takes the worse neighbour. The same reads 40 C from the calibration temperature give the drift figure, and the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's count of one 1280 ns aperture in the same run. Those levels are table points, where the model's count is the same ring run's period over 1280 ns, so bench model_between (`model/bench.py between`) repeats the comparison at 1.55, 1.65 and 1.85 V, where the model interpolates between its ring runs (row model_agreement_between, our own).
 
 In the clean-clone sign-offs of 34bf20c and 1638fd2 the model reads within 15.3 mV at tt, 17.9 mV at ss_cold and 14.9 mV at ff_hot against 25 mV, the worst read being a 64-pulse train every time, and one 64-cycle aperture reads within 10.1 mV. Quantization, state weights and curvature alone cost 4.1 to 6.1 mV, and the per-pulse error is the largest single term (the model report under `doc/` takes out one term at a time). The drift figure (41 to 46 mV against the stretch goal of 30 mV) is not met. The planted fault fault_circuit_model enters one resistor of the tap string at a tenth of its length, and the model's tap error (row model_tap_error, our own) catches it. That row is taken from the bench model_taps, which runs the model's own ring runs and regulator copies alone (`model/bench.py taps`), so that the fault reruns about a minute a corner in place of the whole model.
 
