@@ -303,11 +303,21 @@ module logic_tb;
     end
   endtask
 
+  // Up to ten cycles for the preset that a clear starts
+  task automatic await_preset(input string label, output logic found);
+    for (int n = 0; n < 10 && !ring_preset; n++) begin
+      @(posedge clk);
+      #1;
+    end
+    found = ring_preset;
+    if (!found) fail($sformatf("%s: no ring preset after count_clear", label));
+  endtask
+
   // Clear by the host, and the ring phase reset that goes with it
   task automatic check_clear(input int hold_cycles, input string label);
     realtime clear_time;
     realtime armed_time;
-    int waited;
+    logic found;
     int seen_run;
     int seen_release;
     int seen_armed;
@@ -322,16 +332,8 @@ module logic_tb;
       end
     join_none
 
-    waited = 0;
-    while (!ring_preset && waited < 10) begin
-      @(posedge clk);
-      #1;
-      waited++;
-    end
-    if (!ring_preset) begin
-      fail($sformatf("%s: no ring preset after count_clear", label));
-      return;
-    end
+    await_preset(label, found);
+    if (!found) return;
     if (ring_run || meas_armed)
       fail($sformatf("%s: preset starts without stopping ring_run and the aperture", label));
 
@@ -364,24 +366,16 @@ module logic_tb;
   // Apertures inside the clear latency: a short one ends before arming, a long one
   // holds arming off. Neither may count, and the preset phase must survive both.
   task automatic check_early_apertures(input string label);
-    int      edges_at_preset;
-    int      waited;
+    int   edges_at_preset;
+    logic found;
 
     @(negedge clk);
     #3 count_clear = 1'b1;
     repeat (2) @(posedge clk);
     #3 count_clear = 1'b0;
 
-    waited = 0;
-    while (!ring_preset && waited < 10) begin
-      @(posedge clk);
-      #1;
-      waited++;
-    end
-    if (!ring_preset) begin
-      fail($sformatf("%s: no ring preset after count_clear", label));
-      return;
-    end
+    await_preset(label, found);
+    if (!found) return;
     edges_at_preset = ring.rising_edges;
 
     // Short pulse across the next edge, so the synchroniser sees it
