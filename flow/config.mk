@@ -10,10 +10,12 @@ export SYNTH_HDL_FRONTEND = slang
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# Repair both corners, not only the typical one
+# Repair every corner that STA signs off, not only the typical one. Bit 0's
+# clock to Q_N is slowest at the cold slow corner.
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow cold fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

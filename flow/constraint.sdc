@@ -27,32 +27,45 @@ if {$clock_tree_done} {
     set stage_source $stage_pin
     set stage_edges {2 4 6}
   }
-  set counter_clocks [get_clocks {gated_clock count_clock_*}]
-} else {
-  set counter_clocks [get_clocks gated_clock]
 }
 
+# Crossings between clk and the ring
+# Each crossing gets a max delay for its written reason and no hold check. The
+# window and reset bounds drop the clock latency at both ends, as a data-path-only
+# bound would (OpenSTA spells it -ignore_clock_latency). The counter's bound keeps
+# it, because the stage clocks' latency is the ripple that the bound is for. The
+# exceptions name pins, never a clock in -from, because OpenSTA then drops the
+# minimum pulse width checks of every register on that clock.
+
 # Window into the clock gate
-# The window register changes on clk while the ring runs on vcal (the four
-# calibration windows) and in the preset that starts measurement mode, where the
-# ring is halted and the window then stays high. The first case is asynchronous
-# by design. The latch in the clock gate holds GATE through each high phase of
-# the ring clock, so a window edge near a ring edge costs at most one count at
-# that end of the window, which is the window's own quantization.
-set_false_path -from [get_clocks clk] -to [get_pins window_gate/GATE]
+# The window opens and closes on clk while the ring runs on vcal, so GATE is
+# asynchronous to the ring by design. The gate's latch costs at most one count at
+# each end of a window, which is the window's own quantization. The closing edge
+# shares the 40 ns before the store with the ripple below, and gets 5 ns of it.
+set_max_delay -ignore_clock_latency 5.0 -to [get_pins window_gate/GATE]
+set_false_path -hold -to [get_pins window_gate/GATE]
 
 # Counter to table and count port
-# The table stores the counter two clk cycles after the window closes, so the
-# last gated ring edge has rippled through and the counter is frozen. The host
-# reads the count port only while the ring is halted, after an aperture train.
-set_false_path -from $counter_clocks -to [get_clocks clk]
+# The table stores the counter two clk cycles (40 ns) after the window closes. The
+# last gated edge can come up to one ring period after the window reaches GATE,
+# and the slowest ring, on the 1.50 V tap at ss_cold, runs at 82 MHz (12.2 ns),
+# so we allow 15 ns. That leaves 20 ns from the ring edge at the gate, through the
+# gate, bit 0 and the eleven stages, to the table's setup. The counter is cleared
+# a cycle after the last store and the host reads the count port only with the
+# ring halted, so no counter edge comes near a capturing clk edge.
+set counter_outputs [get_pins {count_bit0/Q logic_core.counter.g_stage*/Q}]
+set_max_delay 20.0 -through $counter_outputs -to [get_clocks clk]
+set_false_path -hold -through $counter_outputs -to [get_clocks clk]
 
 # Counter reset
-# count_reset_b falls and rises two and one clk cycles before a calibration
-# window opens, while the gate is closed, and in the preset and release of a
-# count clear, while the ring is halted (aperture must stay low through a clear).
-set_false_path -from [get_clocks clk] \
-    -to [get_pins {count_bit0/RESET_B logic_core.counter.g_stage*/RESET_B}]
+# count_reset_b is released one clk cycle before a calibration window opens, and
+# one cycle before the aperture is armed, so no ring edge reaches the counter
+# within a cycle of the release. The release must reach every stage, recovery
+# included, within that cycle (20 ns). It falls only while the gate is closed or
+# the ring is halted, so removal is not checked.
+set counter_resets [get_pins {count_bit0/RESET_B logic_core.counter.g_stage*/RESET_B}]
+set_max_delay -ignore_clock_latency 20.0 -to $counter_resets
+set_false_path -hold -to $counter_resets
 
 # Ports
 # The host drives and samples on clk through its own flops. rst_n, aperture,
