@@ -181,9 +181,13 @@ The datasheet for a designer who integrates ELAST is `doc/datasheet.md`. The cal
 
 ## Logic flow
 
-`make flow-bench` takes elast_logic through the stock ORFS flow on sky130hd, from synthesis to the routed design, times the result at the kit's slow and fast corners and prints the six flow figures. It always starts from a clean `build/flow/`, and `make flow` runs the flow alone. The flow's top (`flow/elast_flow.sv`) wraps elast_logic with the clock gate and counter bit 0 as the same kit cells that the transistor benches place (sky130_fd_sc_hd__dlclkp_1 as window_gate, sky130_fd_sc_hd__dfrbp_1 as count_bit0), so the stage that toggles at up to 500 MHz is timed too. Both cells are instantiated by name and marked dont_touch before floorplanning, so they reach the layout unchanged.
+`make flow-bench` takes elast_logic through the stock ORFS flow on sky130hd, from synthesis to the routed design, times the result at two slow Liberty corners and one fast one and prints the six flow figures. It always starts from a clean `build/flow/`, and `make flow` runs the flow alone. The flow's top (`flow/elast_flow.sv`) wraps elast_logic with the clock gate and counter bit 0 as the same kit cells that the transistor benches place (sky130_fd_sc_hd__dlclkp_1 as window_gate, sky130_fd_sc_hd__dfrbp_1 as count_bit0), so the stage that toggles at up to 500 MHz is timed too. Both cells are instantiated by name and marked dont_touch before floorplanning, so they reach the layout unchanged.
 
-The flow repairs both corners at once (ss_100C_1v60 and ff_n40C_1v95, with 0.1 ns of setup and hold margin). The final timing then loads the routed design with its extracted parasitics once for each corner, one corner at a time, with a 5% derate early and late on cells and nets. `flow/flow_reports.py` reads the route and antenna counts from the route stage's metrics and the worst slacks from the two timing logs, and fails on a missing report, a check_setup warning or an unconstrained check.
+The flow repairs ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 at once, with 0.1 ns of setup and hold margin. Its repair estimates wires with the platform's one set of layer RC values at every corner. After routing, OpenRCX extracts the layout twice with the kit's own rules (`rules.openrcx.sky130A.max.calibre` and `.min.calibre`), and the final timing loads one Liberty corner at a time: both slow corners with the maximum parasitics, the fast corner with the minimum. Cells and nets get a 5% derate early and late. The slow figures take the worse of the two slow corners. Bit 0's clock to Q_N is 0.95 ns at ss_n40C_1v60 against 0.89 ns at ss_100C_1v60, and in the run below every worst slow slack came out at ss_n40C_1v60.
+
+The final timing also covers elast_logic alone, as an integrator would time it, against its own constraints (`rtl/elast_logic.sdc`, see the Port timing section of the elast_logic README). The flow's netlist is flat, so logic_core is no longer an instance, and in OpenSTA `get_ports` always names the top's ports, so that file cannot be applied to a part of the top. Instead `flow/logic_netlist.tcl` cuts elast_logic out of the routed top: it removes the two kit cells and the ring_clock port, makes bit 0's Q net the count_q0 port and gives every cell the name it has in elast_logic's own netlist. The cut design is extracted and timed like the top, at the same three corners, and its slacks count towards the same figures.
+
+`flow/flow_reports.py` reads the route and antenna counts from the route stage's metrics and the worst slacks from the six timing logs. It fails on a missing log, a log of the wrong design or corner, a check_setup warning or an unconstrained check. Every log also holds the minimum pulse width, max slew and max capacitance reports, and the reader fails on a violation in any of them, and on a section that is missing, empty or holds a line it cannot parse. sky130hd sets no fanout limit, in its Liberty or in the platform, so there is no fanout report. The reader prints the worst slack of each of those checks, with the design and corner, on standard error.
 
 | Clock | Defined on | Period |
 |---|---|---|
@@ -194,24 +198,26 @@ The flow repairs both corners at once (ss_100C_1v60 and ff_n40C_1v95, with 0.1 n
 
 Each ripple clock sits on the clock pin of the stage it drives and takes the pin of the clock before as its source. With the source on a register's clock pin, OpenSTA never finished reporting the clocks. The ripple clocks are created after the clock tree is built (`flow/post_cts.tcl` reads the constraints again and repairs timing), because the tree builder otherwise put three clkbuf_16 on every stage net. The host ports are held to 4 ns of input and output delay against clk at most, with 0.5 ns on inputs and 0 on outputs at least, buf_2 drivers and 10 fF loads.
 
-Three paths are false, each for a reason that holds in the RTL:
+Three paths cross between clk and the ring. Each has a maximum delay for a reason that holds in the RTL, and no hold check. The sequence they rely on is the one in which the counter is cleared one cycle after the last table entry is stored and its reset is released one cycle before the aperture is armed.
 
-| From | To | Reason |
-|---|---|---|
-| clk | window_gate/GATE | The window opens and closes on clk while the ring runs on vcal in the four calibration windows, so GATE is asynchronous to the ring by design. The gate's latch holds GATE through each high phase, so a window edge next to a ring edge costs at most one count at that end, which is the window's quantization. In measurement mode the window rises during the preset, with the ring halted, and stays high. |
-| gated_clock, count_clock_* | clk | The table stores the counter two clk cycles after the window closes, once the last gated edge has rippled through. The host reads the count port only while the ring is halted. |
-| clk | RESET_B of counter bits 0 to 11 | count_reset_b falls and rises two and one cycles before a calibration window, with the gate closed, and in a count clear's preset and release, with the ring halted (aperture must stay low through a clear). |
+| From | To | Max delay | Reason |
+|---|---|---|---|
+| window register | window_gate/GATE | 5 ns | The window opens and closes on clk while the ring runs on vcal, so GATE is asynchronous to the ring by design, and the gate's latch costs at most one count at each end of a window. The table stores the counter 40 ns after the window closes, and the closing edge gets 5 ns of that. |
+| bit 0 and the stages | table registers and count port (clk) | 20 ns from the ring edge | The last gated edge comes at most one ring period after the window reaches GATE. The slowest ring counted, on the 1.50 V tap at ss_cold, runs at 82 MHz (12.2 ns), and we allow 15 ns. That leaves 40 - 5 - 15 = 20 ns for the gate, bit 0, the eleven stages and the table's setup. |
+| count_reset_b register | RESET_B of bits 0 to 11 | 20 ns, recovery included | The reset is released one cycle before a calibration window opens and one cycle before the aperture is armed, so no ring edge reaches the counter within a cycle of the release. It falls only while the gate is closed or the ring is halted. |
 
-The figures below are from the flow bench in the clean-clone sign-off of 1638fd2, where it took 2.7 minutes of wall time on one thread. The sign-offs of a73dfa3 and 34bf20c, and earlier runs of `make -s flow-bench` while it was built, one with an empty HOME, printed the same figures. The design has 5200 um^2 of cells at 50% utilization.
+The window and reset bounds leave out the clock latency at both ends, as `set_max_delay -datapath_only` does in other tools (OpenSTA takes `-ignore_clock_latency` and refuses `-datapath_only`). The counter's bound keeps the latency, because the latency of the stage clocks is the ripple itself, so its arrival runs from the ring edge at the ring_clock port through every stage. The exceptions name pins rather than clocks, because an exception with a clock in `-from` made OpenSTA drop the minimum pulse width checks of every register on that clock (208 checked pins fell to 24).
+
+The figures below are from `signoff sim signoff/elast.toml flow --out build/runs/flow_7ac00e6` on commit 7ac00e6, which took 3.6 minutes of wall time on one thread, and an earlier `make -s flow-bench` of the same flow printed the same figures. The design has 5170 um^2 of cells at 49% utilization.
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
 | detailed-route violations | 0 | 0 | |
 | antenna violations (check_antennas) | 0 | 0 | |
-| worst setup slack | at least 0 | 0.866 ns | 1.653 ns |
-| worst hold slack | at least 0 | 0.381 ns | 0.189 ns |
+| worst setup slack | at least 0 | 0.789 ns | 1.657 ns |
+| worst hold slack | at least 0 | 0.270 ns | 0.190 ns |
 
-The worst setup path at the slow corner is bit 0's own toggle, Q_N to D of count_bit0 within one 2 ns ring period. The worst hold checks are the removal of the reset synchroniser (slow) and of a sequencer register (fast).
+The worst setup path at the slow corners is bit 0's own toggle, Q_N to D of count_bit0 within one 2 ns ring period, at ss_n40C_1v60 (0.872 ns at ss_100C_1v60). The worst hold check at every corner is the removal of a table register's reset after the reset synchroniser. Timed again on that run's layout, the bounded crossings have room at ss_n40C_1v60: 3.79 ns on the window, 8.82 ns from the ring edge to the table (4.28 ns to the count port, with its 4 ns output delay) and 18.85 ns on the counter reset. The worst pulse width slack is 0.416 ns on bit 0's clock, the worst slew slack 0.354 ns and the worst capacitance slack 5 fF, all at ss_n40C_1v60. Against its own constraints elast_logic has at least 1.672 ns of setup slack (the window port's 3 ns bound) and the same hold slacks as the top.
 
 ## Open items
 

@@ -112,3 +112,33 @@ During the windows ngspice prints "XSPICE time is behind vtime" when it rejects 
 | make logic-reset | benches/logic/reset_tb.sv | unknown_outputs |
 
 The ring model stands in for ring_core, the clock gate and the bit 0 flop. It runs at 150, 200, 250 and 300 MHz on taps 0 to 3 and at 220 MHz on path A. It keeps its phase while enable is low and returns to phase zero on a preset. The testbench checks every output against the sequence above, cycle by cycle, for a 64-cycle and a 16-cycle calibration. It also checks that each stored count equals the gated ring edges and is within one count of the ring frequency times the window. The other cases are the mode changes of finding R8 (short_window toggled at each tap and in the middle of windows, count_clear pulsed during calibration, aperture high through cal_done), host clears released in the middle of the preset and one cycle long, a clear asked for while aperture runs the ring, two reads of the same pulse train from a reset phase, and a reset during measurement. The reset test starts with every flop unknown, asserts rst_n with no clock and then with eight clocks, and counts the output bits that were ever unknown through the first 200 cycles after the release.
+
+## Port timing
+
+`rtl/elast_logic.sdc` constrains elast_logic on its own ports, for a chip that places the clock gate and counter bit 0 outside it, next to the ring. It has two clocks of its own: clk (20 ns) and count_q0, which is bit 0's Q and so toggles on every gated ring edge. count_q0 is declared as count_clock_1 with a 4 ns period, half the ring's 500 MHz limit. Each of counter bits 2 to 11 gets a generated clock (count_clock_2 to count_clock_11) on its own clock pin, divided by 2 on the falling edge of the clock before. These name the stage cells as Yosys names them (`counter.g_stage[N].q...`), and a netlist from another synthesis tool needs its own names there.
+
+| Port | Direction | Timing |
+|---|---|---|
+| clk | input | clock, 20 ns |
+| count_q0 | input | clock of the ripple stages, 4 ns, driven by a dfrbp_1 |
+| rst_n, short_window, aperture, count_clear, table_select[1:0] | input | 4 ns of input delay against clk at most, 0.5 ns at least, buf_2 driver |
+| cal_run, meas_armed, ring_preset, ring_run, path_a_en, path_b_en, reg_en, tap_en[3:0], cal_done | output | flops on clk, 4 ns of output delay at most, 0 at least |
+| window | output | flop on clk, at the port within 3 ns of its clock edge |
+| count_reset_b | output | flop on clk, at the port within 15 ns of its clock edge |
+| count[11:1] | output | counter flops, clocked by the ripple and not by clk, 4 ns of output delay against clk |
+| count[0] | output | count_q0 passed through, with no flop in elast_logic, 4 ns of output delay |
+| table_count[11:0] | output | table flops on clk, chosen by table_select through a mux, 4 ns of output delay |
+
+count[0] follows count_q0, and table_count follows table_select, without a clock. Every other output is a flop output. table_select to table_count is timed as a clk path, so the mux gets what the 4 ns of input and output delay leave of the cycle (12 ns). The host reads count only while the ring is halted.
+
+Three paths cross between clk and the ring, and each is held to a maximum delay with no hold check. The budgets are the flow's (see the Logic flow section of the project README), split between elast_logic and the chip around it:
+
+| Path | In elast_logic | Left to the chip |
+|---|---|---|
+| window register to the clock gate's GATE | 3 ns to the window port | 2 ns from the port to GATE |
+| ring edge at the clock gate to the table's setup | 18 ns from a count_q0 edge, through the stages, to the table flops and to count (less its 4 ns output delay) | 2 ns for the gate, bit 0's clock to Q and the wire to count_q0 |
+| count_reset_b release to every counter reset, recovery included | 20 ns to the stages' resets, 15 ns to the count_reset_b port | 5 ns from the port to bit 0's RESET_B, with its recovery |
+
+The window and reset bounds leave out clock latency. They are written with OpenSTA's `-ignore_clock_latency`, which other STA tools spell `-datapath_only`. The counter bound keeps the latency, because the latency of the stage clocks is the ripple that it bounds. The window and count_reset_b ports have a zero output delay against clk, so the bounds above are their whole constraint.
+
+The flow bench reads this file. It cuts elast_logic out of the routed flow top, with count_q0 as a port, and times it at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with these constraints, and its slacks count towards the flow figures. At ss_n40C_1v60 in the run that the Logic flow section names, the window port had 1.67 ns of slack, count[11] 3.53 ns, the table 8.06 ns and the count_reset_b port 13.45 ns.
