@@ -5,7 +5,10 @@ set block [ord::get_db_block]
 
 # Kit cells out, count_q0 in
 # Bit 0's Q net becomes the count_q0 port, and ring_clock goes with the gate.
-set bit0_net [[[$block findInst count_bit0] findITerm Q] getNet]
+# The port gets a pin where Q was, so that extraction starts the net there.
+set bit0_q [[$block findInst count_bit0] findITerm Q]
+set bit0_net [$bit0_q getNet]
+set q_box [$bit0_q getBBox]
 foreach name {window_gate count_bit0} {
   set inst [$block findInst $name]
   $inst setDoNotTouch false
@@ -14,6 +17,10 @@ foreach name {window_gate count_bit0} {
 odb::dbBTerm_destroy [$block findBTerm ring_clock]
 set count_q0 [odb::dbBTerm_create $bit0_net count_q0]
 $count_q0 setIoType INPUT
+set q_pin [odb::dbBPin_create $count_q0]
+odb::dbBox_create $q_pin [[ord::get_db_tech] findLayer li1] \
+    [$q_box xMin] [$q_box yMin] [$q_box xMax] [$q_box yMax]
+$q_pin setPlacementStatus PLACED
 
 # Nets left with no pin, which would write empty SPEF entries
 foreach net [$block getNets] {
