@@ -185,7 +185,7 @@ The datasheet for a designer who integrates ELAST is `doc/datasheet.md`. The cal
 
 The flow repairs ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 at once, with 0.1 ns of setup and hold margin. Its repair estimates wires with the platform's one set of layer RC values at every corner. After routing, OpenRCX extracts the layout twice with the kit's own rules (`rules.openrcx.sky130A.max.calibre` and `.min.calibre`), and the final timing loads one Liberty corner at a time: both slow corners with the maximum parasitics, the fast corner with the minimum. Cells and nets get a 5% derate early and late. The slow figures take the worse of the two slow corners. Bit 0's clock to Q_N is 0.95 ns at ss_n40C_1v60 against 0.89 ns at ss_100C_1v60, and in the run below every worst slow slack came out at ss_n40C_1v60.
 
-The final timing also covers elast_logic alone, as an integrator would time it, against its own constraints (`rtl/elast_logic.sdc`, see the Port timing section of the elast_logic README). The flow's netlist is flat, so logic_core is no longer an instance, and in OpenSTA `get_ports` always names the top's ports, so that file cannot be applied to a part of the top. Instead `flow/logic_netlist.tcl` cuts elast_logic out of the routed top: it removes the two kit cells and the ring_clock port, makes bit 0's Q net the count_q0 port and gives every cell the name it has in elast_logic's own netlist. The cut design is extracted and timed like the top, at the same three corners, and its slacks count towards the same figures.
+The final timing also covers elast_logic alone, as an integrator would time it, against its own constraints (`rtl/elast_logic.sdc`, see the Port timing section of the elast_logic README). The flow's netlist is flat, so logic_core is no longer an instance, and in OpenSTA `get_ports` always names the top's ports, so that file cannot be applied to a part of the top. Instead `flow/logic_netlist.tcl` cuts elast_logic out of the routed top: it removes the two kit cells and the ring_clock port, makes bit 0's Q net the count_q0 port, with a pin where Q was, and gives every cell the name it has in elast_logic's own netlist. The cut design is extracted and timed like the top, at the same three corners, and its slacks count towards the same figures.
 
 `flow/flow_reports.py` reads the route and antenna counts from the route stage's metrics and the worst slacks from the six timing logs. It fails on a missing log, a log of the wrong design or corner, a check_setup warning or an unconstrained check. Every log also holds the minimum pulse width, max slew and max capacitance reports, and the reader fails on a violation in any of them, and on a section that is missing, empty or holds a line it cannot parse. sky130hd sets no fanout limit, in its Liberty or in the platform, so there is no fanout report. The reader prints the worst slack of each of those checks, with the design and corner, on standard error.
 
@@ -208,7 +208,7 @@ Three paths cross between clk and the ring. Each has a maximum delay for a reaso
 
 The window and reset bounds leave out the clock latency at both ends, as `set_max_delay -datapath_only` does in other tools (OpenSTA takes `-ignore_clock_latency` and refuses `-datapath_only`). The counter's bound keeps the latency, because the latency of the stage clocks is the ripple itself, so its arrival runs from the ring edge at the ring_clock port through every stage. The exceptions name pins rather than clocks, because an exception with a clock in `-from` made OpenSTA drop the minimum pulse width checks of every register on that clock (208 checked pins fell to 24).
 
-The figures below are from `signoff sim signoff/elast.toml flow --out build/runs/flow_7ac00e6` on commit 7ac00e6, which took 3.6 minutes of wall time on one thread, and an earlier `make -s flow-bench` of the same flow printed the same figures. The design has 5170 um^2 of cells at 49% utilization.
+The figures below are from `signoff sim signoff/elast.toml flow --out build/runs/flow_eb90245` on commit eb90245, which took 3.5 minutes of wall time on one thread. The same run on 7ac00e6, before the cut elast_logic's count_q0 port got a pin, and an earlier `make -s flow-bench` printed the same six figures. The design has 5170 um^2 of cells at 49% utilization.
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
