@@ -1,6 +1,8 @@
 ELAST loop bench: regulator loop gain, start-up, restart from the 1.95 V tap and tap-step settling, peak vring
 .include ../spice/ring_readout.spice
 .include ../spice/regulator.spice
+.include ../spice/path_b_driver.spice
+.include sequence.spice
 
 * acmode = 1 holds every control at its loop-gain level (enabled, 1.95 V tap, ring halted).
 * ring_load_a is the bench sink for the running case.
@@ -18,25 +20,26 @@ vmon_source vmon_in 0 1.8
 rmon vmon_in vmon 1
 
 * sequencer levels at vccd swing
-* Start from vcal = 0 at 50 ns on the 1.50 V tap, tap steps at 650, 1050 and 1450 ns, then a
-* reset at 1850 ns during the 1.95 V tap and a release at once. reg_en rises again at clock
-* edge 2 after the release, at least 40 ns later, so the restart at 1890 ns gives the
-* regulator the least time the logic allows to return to its start state. Path B and cal_run
-* follow reg_en by five clock cycles (100 ns), as in the sequencer.
-.param on={(1-acmode)*vccd}
-venable enable_source 0 pwl(0 {acmode*vccd} 50n {acmode*vccd} 50.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd} 1890n {acmode*vccd} 1890.1n {vccd})
+* Start from vcal = 0 on the 1.50 V tap, the tap steps, then a reset during the 1.95 V tap,
+* released at once, so the restart gives the regulator the least time the logic allows to
+* return to its start state.
+.param on={(1-acmode)*vccd} off={acmode*vccd}
+venable enable_source 0 pwl(0 {off} {regulator_start} {off} {regulator_start+edge} {vccd}
++ {reset_time} {vccd} {reset_time+edge} {off} {restart} {off} {restart+edge} {vccd})
 renable enable_source enable_in 200
-vpath_b path_b_source 0 pwl(0 {acmode*vccd} 150n {acmode*vccd} 150.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd} 1990n {acmode*vccd} 1990.1n {vccd})
+vpath_b path_b_source 0 pwl(0 {off} {path_b_close} {off} {path_b_close+edge} {vccd}
++ {reset_time} {vccd} {reset_time+edge} {off} {restart_path_b} {off} {restart_path_b+edge} {vccd})
 rpath_b path_b_source path_b_in 200
-vsel0 sel0_source 0 pwl(0 {on} 650n {on} 650.1n 0 1890n 0 1890.1n {on})
+vsel0 sel0_source 0 pwl(0 {on} {tap1_step} {on} {tap1_step+edge} 0 {restart} 0 {restart+edge} {on})
 rsel0 sel0_source sel0_in 200
-vsel1 sel1_source 0 pwl(0 0 650n 0 650.1n {on} 1050n {on} 1050.1n 0)
+vsel1 sel1_source 0 pwl(0 0 {tap1_step} 0 {tap1_step+edge} {on} {tap2_step} {on} {tap2_step+edge} 0)
 rsel1 sel1_source sel1_in 200
-vsel2 sel2_source 0 pwl(0 0 1050n 0 1050.1n {on} 1450n {on} 1450.1n 0)
+vsel2 sel2_source 0 pwl(0 0 {tap2_step} 0 {tap2_step+edge} {on} {tap3_step} {on} {tap3_step+edge} 0)
 rsel2 sel2_source sel2_in 200
-vsel3 sel3_source 0 pwl(0 {acmode*vccd} 1450n {acmode*vccd} 1450.1n {vccd} 1850n {vccd} 1850.1n {acmode*vccd})
+vsel3 sel3_source 0 pwl(0 {off} {tap3_step} {off} {tap3_step+edge} {vccd} {reset_time} {vccd} {reset_time+edge} {off})
 rsel3 sel3_source sel3_in 200
-vcal_run cal_run_source 0 pwl(0 0 150n 0 150.1n {on} 1850n {on} 1850.1n 0 1990n 0 1990.1n {on})
+vcal_run cal_run_source 0 pwl(0 0 {path_b_close} 0 {path_b_close+edge} {on} {reset_time} {on} {reset_time+edge} 0
++ {restart_path_b} 0 {restart_path_b+edge} {on})
 rcal_run cal_run_source cal_run 50
 vring_run ring_run_source 0 {vccd}
 rring_run ring_run_source ring_run 50
@@ -46,9 +49,10 @@ rlow_armed low_source meas_armed 50
 rlow_preset low_source ring_preset 50
 rlow_path_a low_source path_a_on 200
 
-* level shifters, as in the IP
+* level shifters and the path B driver, as in the IP
 xshift_regulator enable_in reg_on reg_off vccd vdda 0 level_shifter
-xshift_path_b path_b_in path_b_on path_b_gate vccd vdda 0 level_shifter
+xshift_path_b path_b_in path_b_on path_b_off vccd vdda 0 level_shifter
+xdrive_path_b path_b_on path_b_gate vdda 0 path_b_driver
 xshift_tap0 sel0_in tap0 tap0_off vccd vdda 0 level_shifter
 xshift_tap1 sel1_in tap1 tap1_off vccd vdda 0 level_shifter
 xshift_tap2 sel2_in tap2 tap2_off vccd vdda 0 level_shifter
@@ -89,18 +93,19 @@ cfilter vcal_filtered 0 1p
 set num_threads=1
 
 * start-up from vcal = 0, tap steps, restart from the 1.95 V tap
-tran 1n 2490n 0 50p
+tran 1n $&loop_end 0 50p
+let tap3_settled = reset_time - 100n
 let ring_current = 0
-meas tran ring_current avg i(vring_meter) from=1750n to=1850n
+meas tran ring_current avg i(vring_meter) from=$&tap3_settled to=$&reset_time
 let supply_current = 0
-meas tran supply_current avg i(vdda_source) from=1750n to=1850n
+meas tran supply_current avg i(vdda_source) from=$&tap3_settled to=$&reset_time
 let peak = 0
 meas tran peak max v(vring)
 let restart_vcal = 0
-meas tran restart_vcal find v(vcal) at=1850n
-* lowest vring from the reset through the restart, path B closing again at 1990 ns (design review C2)
+meas tran restart_vcal find v(vcal) at=$&reset_time
+* lowest vring from the reset through the restart and path B closing again (design review C2)
 let restart_low = 1
-meas tran restart_low min v(vring) from=1850n to=2490n
+meas tran restart_low min v(vring) from=$&reset_time to=$&loop_end
 set ring_current = "$&ring_current"
 set supply_current = "$&supply_current"
 set peak_vring = "$&peak"
@@ -113,13 +118,26 @@ linearize v(vcal_filtered)
 let vf = v(vcal_filtered)
 let points = 0
 let points = length(vf)
+
+* event spans in ns, which are indices on that grid
+let starts = vector(5)
+let ends = vector(5)
+let starts[0] = floor(1e9*regulator_start + 0.5)
+let starts[1] = floor(1e9*tap1_step + 0.5)
+let starts[2] = floor(1e9*tap2_step + 0.5)
+let starts[3] = floor(1e9*tap3_step + 0.5)
+let starts[4] = floor(1e9*restart + 0.5)
+let ends[0] = starts[1]
+let ends[1] = starts[2]
+let ends[2] = starts[3]
+let ends[3] = floor(1e9*reset_time + 0.5)
+let ends[4] = floor(1e9*loop_end + 0.5)
+
 set settle_all = 1e9
 set settle_restart = 1e9
-if points < 2491
+if points < ends[4] + 1
   echo "Error: filtered vcal is missing or short, no settling figure"
 else
-  compose starts values 50 650 1050 1450 1890
-  compose ends values 650 1050 1450 1850 2490
   let n = 0
   let worst = 0
   while n < 5

@@ -1,16 +1,21 @@
 * elast: analog IP with its logic-side ports
+.include path_b_driver.spice
+
 .subckt elast vdda vccd vss vmon vref ibias aperture cal_run meas_armed ring_preset ring_run
 + path_a_en path_b_en reg_en tap_en0 tap_en1 tap_en2 tap_en3 window count_reset_b count_q0 vring vcal
 + rst_n logic_rst_n phase0 phase1 phase2 phase3 phase4
 
 * level shifters, vccd to vdda
 xshift_path_a path_a_en path_a_on path_a_off vccd vdda vss level_shifter
-xshift_path_b path_b_en path_b_on path_b_gate vccd vdda vss level_shifter
+xshift_path_b path_b_en path_b_on path_b_off vccd vdda vss level_shifter
 xshift_regulator reg_en reg_on reg_off vccd vdda vss level_shifter
 xshift_tap0 tap_en0 tap0 tap0_off vccd vdda vss level_shifter
 xshift_tap1 tap_en1 tap1 tap1_off vccd vdda vss level_shifter
 xshift_tap2 tap_en2 tap2 tap2_off vccd vdda vss level_shifter
 xshift_tap3 tap_en3 tap3 tap3_off vccd vdda vss level_shifter
+
+* path B closes slowly
+xdrive_path_b path_b_on path_b_gate vdda vss path_b_driver
 
 * calibration rail
 xregulator vcal vref ibias reg_on reg_off tap0 tap1 tap2 tap3 vdda vss regulator

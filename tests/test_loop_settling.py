@@ -26,7 +26,8 @@ def run(tmp_path, netlist):
         bench_part("* the reset must come on a settled", "end"),
         ".endc",
     ])
-    return run_deck(tmp_path, netlist + "\n" + control + "\n.end\n")
+    sequence = f".include {ROOT / 'benches' / 'sequence.spice'}"
+    return run_deck(tmp_path, netlist + "\n" + sequence + "\n" + control + "\n.end\n")
 
 
 def known(start_end="300n", restart_end="2330n"):
