@@ -12,7 +12,7 @@ At power-up the sequencer switches the ring onto a regulated calibration rail (v
    │                  gate ◄── aperture pin,  held node) ──► phase[4:0]         └──────────────────────┘
    │                  mode levels)
  regulator: soft start ─► ota ─► PMOS pass ─► vcal ─► tap_string (res_high_po, tap switches) ─► ota
- vref 1.2 V, ibias 10 uA         level shifters vccd ─► vdda: path A, path B, regulator enable, taps
+ vref 1.2 V, ibias 10 uA         level shifters vccd ─► vdda: path A, path B (slow-closing driver), regulator enable, taps
  vdda-present detector ─► and2b with rst_n ─► reset of elast_logic
 ```
 
@@ -47,10 +47,11 @@ After a sign-off run, `make tables RUN="clean-clone sign-off of 1234abc"` writes
 | count_buffer | spice/count_buffer.spice, layout/count_buffer.tcl | Schmitt input on vring, clock output and phase output at vccd swing |
 | ring_readout | spice/ring_readout.spice | ring_core with a count buffer on each of its five held nodes |
 | level_shifter | spice/level_shifter.spice | vccd to vdda, off by default while vccd is absent |
+| path_b_driver | spice/path_b_driver.spice | path B gate on vdda after its level shifter, quick to open and slow (12 to 41 ns) to close |
 | ota | spice/ota.spice | two-stage Miller OTA, g5v0d10v5 PMOS pair |
 | tap_string | spice/tap_string.spice | res_high_po_2p85 string and four tap switches |
 | regulator | spice/regulator.spice | soft start, OTA, pass device with replica park, string, vcal decoupling |
-| elast | spice/elast.spice | the analog IP: ring_readout, regulator, level shifters, the clock gate and counter bit 0 (kit cells), and the vdda-present detector that holds the logic in reset |
+| elast | spice/elast.spice | the analog IP: ring_readout, regulator, level shifters, the path B driver, the clock gate and counter bit 0 (kit cells), and the vdda-present detector that holds the logic in reset |
 | elast_logic | rtl/ | sequencer, counter bits 11 to 1, table (see rtl/README.md) |
 | host reader | host/elast_host.py | count to volts through the calibration table |
 | read model | model/ | the model, its bench and its report |
@@ -141,7 +142,7 @@ Each bench is a plain ngspice deck under `benches/`, or a command for the model 
 | ring | ring at vring 1.50, 1.65, 1.80 and 1.95 V, at -40 and 125 C, start phase and state shares | 6 | 9.4 | 1.9 |
 | gating | 128 pulses of 4 ns against a 512 ns window, vring 1.50 and 1.95 V, phase pins read in every gap | 6, and 3 in ring_core | 26.2 and 13.6 | 5.9 and 5.7 |
 | gating_mismatch | 32 pulses against a 128 ns window, 1.50 V, tt | 3 samples | 3.0 | 1.1 |
-| taps | regulator with the running ring and its count buffers, each tap 400 ns | 60 | 56.9 | 1.2 |
+| taps | regulator with the running ring and its count buffers, path B 100 ns after the regulator as in the sequencer, tap 0 600 ns and the others 400 ns | 60 | 56.9 | 1.2 |
 | loop | AC loop gain idle and running, start-up, tap steps and a restart from 1.95 V | 3 | 6.8 | 2.3 |
 | cal16 | whole circuit, 16-cycle calibration, static read, power, vring over every mode change | 3 | 8.3 | 2.9 |
 | droop | whole circuit, 64-cycle calibration, static read, four droop reads | 1 | 7.3 | 7.3 |

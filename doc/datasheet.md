@@ -18,7 +18,7 @@ The count-to-voltage curve moves with process and temperature, so ELAST calibrat
    │                  gate ◄── aperture pin,  held node) ──► phase[4:0]         └──────────────────────┘
    │                  mode levels)
  regulator: soft start ─► ota ─► PMOS pass ─► vcal ─► tap_string (res_high_po, tap switches) ─► ota
- vref 1.2 V, ibias 10 uA         level shifters vccd ─► vdda: path A, path B, regulator enable, taps
+ vref 1.2 V, ibias 10 uA         level shifters vccd ─► vdda: path A, path B (slow-closing driver), regulator enable, taps
  vdda-present detector ─► and2b with rst_n ─► reset of elast_logic
 ```
 
