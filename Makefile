@@ -22,8 +22,8 @@ unit:
 # Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means the rest is on the pending list.
 # The configurations run side by side and share the cores, one ngspice or flow thread a run, so
 # that no more runs are started at once than the machine has cores. ring_core's three gating runs
-# go one at a time on one core, and end well before elast, which takes the rest. Each log is
-# printed whole once both have ended.
+# and its model_between runs go one at a time on one core, and end before elast, which takes the
+# rest. Each log is printed whole once both have ended.
 CORES ?= $(shell nproc)
 JOBS_ring_core := 1
 JOBS_elast := $(shell echo $$(( $(CORES) - 1 > 0 ? $(CORES) - 1 : 1 )))
