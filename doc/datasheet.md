@@ -125,12 +125,14 @@ count must be read within 300 us of the count_clear that started the read, becau
 ## Pin rules
 
 - rst_n must stay low until vdda, vref and ibias are valid. The vdda-present detector holds the logic in reset while vdda is missing, but nothing watches vref or ibias, and a table taken before they settle is wrong.
-- aperture must stay low from reset until cal_done, and during a count clear. If it is high at the end of calibration, cal_done waits for it to fall.
+- aperture must stay low from reset until cal_done, and for 9 clock cycles (180 ns) from the rising edge of count_clear. If it is high at the end of calibration, cal_done waits for it to fall.
 - Each aperture must be at least 1 ns wide, because shorter pulses do not get through the enable gate at the slow corners and the low end of the rail.
 - count is valid only while the ring is halted, that is, with aperture low.
 - count_clear acts only in measurement mode. A clear asked for while aperture is high waits until aperture has been seen low.
 - short_window is sampled once at reset release.
 - The supplies may come up in any order. Until vccd is valid every level shifter holds its switch off, and path A stays off while vdda is missing.
+
+elast_logic comes with its own timing constraints (`rtl/elast_logic.sdc`) for a chip that places it with the clock gate and counter bit 0 beside the ring. The section Port timing of the elast_logic README gives the budgets that those constraints leave to the chip.
 
 ## Electrical characteristics
 
