@@ -165,7 +165,7 @@ def cell_phrase(names):
 
 
 def source(bench_name, benches, cells, run_folder, measured):
-    if bench_name in ("model", "model_taps"):
+    if bench_name in ("model", "model_taps", "model_between"):
         return "model"
     if bench_name == "flow":
         return bench_name

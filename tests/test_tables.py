@@ -125,6 +125,7 @@ def test_missing_markers_fail(work):
     assert (work / "datasheet.md").read_text() == (CASES / "target.md").read_text()
 
 
-@pytest.mark.parametrize("bench, label", [("model", "model"), ("model_taps", "model"), ("flow", "flow")])
+@pytest.mark.parametrize("bench, label", [("model", "model"), ("model_taps", "model"), ("model_between", "model"),
+                                          ("flow", "flow")])
 def test_command_benches_are_labelled_by_what_they_are(bench, label):
     assert tables.source(bench, {}, {}, None, True) == label

@@ -14,3 +14,17 @@ Tried and dropped, because the figure moved more than the time saved was worth:
 - cal16 with steps of up to 1 ns: 6 % faster, static read moved by 1.6 mV. Gear integration made it slower.
 
 What is left is the ring itself: in droop most of the time goes into the 64-cycle calibration windows, where the ring runs without a break. The droop run took 8.8 and 7.3 minutes in two clean-clone CI runs with the rest of CI beside it, about half its limit, and the model's tt run 6.6 and 7.5 minutes; the README writes both down as open.
+
+## Droop after the path B driver
+
+With the path B driver in place the droop run took 8.4 minutes in the clean-clone sign-off of c91b797, and 496 s by hand with one other run beside it. We ran the sign-off's droop deck of that run at tt by hand, four at a time, with the step cap changed, and against a tighter reference (reltol 2e-3, vntol 10 uV, abstol 1e-11, no device bypass, steps of up to 100 ps). The reads are the host's errors in mV, static read first, then the droop reads at 0, 5, 10 and 15 ns.
+
+| Setting | Run time (s) | Reads (mV) |
+|---|---|---|
+| reference | 1310 | -6.33, +10.06, -2.59, -7.03, -5.18 |
+| sign-off, steps of up to 200 ps | 496 | -6.28, +6.45, +0.28, -7.21, -6.84 |
+| steps of up to 100 ps | 604 | -8.11, +1.78, -2.87, -5.84, -8.11 |
+| steps of up to 500 ps | 543 | -4.20, +5.16, +1.02, -5.24, -17.43 |
+| steps of up to 1 ns | 496 | +9.15, -27.18, +0.48, -5.65, -6.75 |
+
+No cap made the run shorter. Between the reads the step is set by the 50 MHz clock's edges and the breakpoints of the sources rather than by the cap, and during calibration by the ring. The sign-off setting stays within 3.6 mV of the reference, and the other caps do not, so it is kept. The same deck also moved by up to 3.3 mV with the path B driver taken out, and by up to 2.9 mV between the sequencer before and after the counter clear moved by a cycle. Neither change touches the read path, so a droop figure carries a simulation spread of a few mV at reltol 1e-2, which the table does not cancel. The droop run stays above half its limit on this machine, and we found no setting that shortens it.
