@@ -216,8 +216,8 @@ clone. These cases came out of that reading and of probes of the ring core at vr
        five cycles after the regulator starts and turns the regulator off a cycle before path B
        opens, so vring is held by a rail at both edges and stays within -0.057 V and 1.957 V
        (cal16, extracted ring core, sign-off of 5b72f3d). A reset during the 1.95 V tap
-       with an immediate release still takes vring to -0.110 V when path B closes again
-       (loop bench waveform, tt), which no row holds yet and stands in the pending list.
+       with an immediate release took vring to -0.110 V when path B closed again, which the
+       row "C2, restart" at the end of the table takes up.
      - cal16 bench, rows vring_min_modes and vring_peak_modes over power-up, path B on, path A
        on, a count clear and a reset, every corner.
    * - C3
@@ -310,9 +310,9 @@ Review of the third landing and of the plan for the phase read-out
 -------------------------------------------------------------------
 
 Commit e514778 was read as netlists, benches, model, logic and flow, and its CI was run again on
-a clean clone. V1 to V4 below are the findings on the ring core, the read and the CI time. Of V5
-to V11 (model checks, logic timing, a quiet first run), V6, V11 and the restart case of C2 are
-taken up in part, in the rows at the end of the table; V5 and V7 to V10 are not taken up yet. P1
+a clean clone. V1 to V4 below are the findings on the ring core, the read and the CI time. V5 to
+V11 (model checks, logic timing, a quiet first run) and the restart case of C2 are taken up in
+the rows at the end of the table. P1
 to P6 were found in the plan for the phase read-out, and P6 by a probe of the held nodes
 afterwards.
 
@@ -340,7 +340,11 @@ afterwards.
        tried and dropped is in the failure note "Run time bought with looser simulation".
      - the README's bench minutes from the clean-clone sign-offs of 34bf20c and 1638fd2:
        27.1 and 26.5 minutes, never more than 8 runs; droop took 8.8 and 7.3 minutes and the
-       model 6.6 and 7.5, so both sit at about half their limit.
+       model 6.6 and 7.5, so both sit at about half their limit. With the path B driver, the
+       taps bench's longer first tap, row model_agreement_between (run on ring_core's core)
+       and a third flow corner, the sign-offs of c91b797 and afbf01f took 31.8 and 33.8 minutes
+       and droop 8.4 and 10.6, both over the mark (open); cal16's unchanged runs took a third
+       longer in the second, so part of it is the machine's speed.
    * - V2
      - A 64-aperture read resolves whole counts only, 14 to 25 mV each.
      - blocks static_read_error
@@ -406,6 +410,17 @@ afterwards.
        refuses any other code.
      - row gating_unplaced_codes over all 128 holds at 1.50 and 1.95 V, every corner (pending),
        host tests of a placed and an invalid code.
+   * - V5
+     - agreement_pct compared the model with the core only at 1.50, 1.80 and 1.95 V, which are
+       table points, where the model's count is the same ring run's period over 1280 ns, so
+       the check could not fail.
+     - model check that cannot fail
+     - Bench model_between runs the model's ring runs and the core's own 1280 ns apertures at
+       1.55, 1.65 and 1.85 V, where the model interpolates between its ring runs.
+     - row model_agreement_between in the ring_core configuration, every corner: 0.24 % at tt,
+       0.35 % at ss_cold and 0.27 % at ff_hot against 1 % (clean-clone sign-off of afbf01f,
+       model against the extracted ring core); tests/test_model.py for the new bench (known
+       answer, the worst level in both orders, missing, empty and garbled logs).
    * - V6
      - The model's tests passed with the creep sign negated, drift in one direction only and
        drift's worst taken as a signed minimum; the host's clock period was fixed at 20 ns.
@@ -422,6 +437,21 @@ afterwards.
        from the preset's first edge on, one cycle after the store.
      - logic bench: at every store the counter must still hold the stored count, and the
        count_reset_b level is checked cycle by cycle against the sequence.
+   * - V8
+     - The window-to-gate, counter-to-table and counter-reset crossings were full false paths,
+       both timing runs read one nominal SPEF, bit 0 was timed at ss_100C_1v60 where
+       ss_n40C_1v60 is slower, and no pulse-width, slew or capacitance check was reported.
+     - timing sign-off incomplete
+     - Each crossing has a maximum delay and no hold check, each with its written reason
+       (5 ns to the gate, 20 ns from a ring edge to the table, 20 ns for the reset release).
+       The flow repairs and times ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, the slow
+       corners on OpenRCX's max rules and the fast one on its min rules. Every timing log
+       reports minimum pulse width, max slew and max capacitance, and the report reader fails
+       on a violation, a missing, empty or unparsed section, or a log of another design or
+       corner.
+     - flow rows, whose slow figures are now the worse of the two slow corners (setup 0.791 ns and hold 0.276 ns, both at ss_n40C_1v60,
+       clean-clone sign-off of afbf01f); tests/test_flow_reports.py with cases of a violation, a garbled and a
+       missing section and the worst check in either order.
    * - V9
      - After a count_clear the counter's reset was released on the edge that armed the
        aperture, 8 cycles after the clear where the datasheet implied 6, so an aperture inside
@@ -433,6 +463,17 @@ afterwards.
      - logic bench: the clear cases check the release a cycle before arming and the 160 ns, and
        a short aperture inside the latency and one held past the arming edge must count nothing
        and leave the preset phase, so the next read equals the first.
+   * - V10
+     - The flow's constraints named the wrapper's cells, so an integrator timing elast_logic
+       on its own would find eleven unclocked ripple flops.
+     - integration
+     - rtl/elast_logic.sdc constrains elast_logic on its own ports: count_q0 as the clock of
+       the ripple stages with a generated clock on each stage, the bounded crossings, and the
+       host pins' delays. The elast_logic README gives the port timing, including that count[0]
+       follows count_q0 and table_count follows table_select without a clock, and the budgets
+       left to the chip.
+     - flow bench: elast_logic is cut out of the routed top and timed with that file at the
+       three corners, and its slacks count towards the flow rows (clean-clone sign-off of afbf01f).
    * - V11
      - A first ``make main`` printed two screens of compiler lines, then nothing for minutes.
      - first use
@@ -444,6 +485,13 @@ afterwards.
      - A reset during the 1.95 V tap with an immediate release takes vring to -0.110 V when
        path B closes again.
      - junctions forward-biased
-     - Not mended yet.
-     - row vring_restart_min on the loop bench at every corner (pending: -0.110 V at ss_cold,
-       -0.108 V at tt, -0.093 V at ff_hot).
+     - The reset opens path B with vring up, and the gate edge lifts the path's common well
+       to near vdda. A fast close then dragged the well down and vring with it, while vring
+       floated between the ring core's clamp letting go and the path conducting. Path B now
+       closes through its own driver (path_b_driver), whose narrow, long NMOS takes 12 to
+       41 ns from 2.5 to 0.5 V. The attempts are in the failure note "vring below ground when
+       path B closes after a reset". The loop and taps benches take the sequencer's order from
+       one include (benches/sequence.spice), so taps now closes path B five cycles after the
+       regulator, as the sequencer does.
+     - row vring_restart_min on the loop bench at every corner: -0.039 V at tt, -0.058 V at ss_cold and -0.016 V at ff_hot against -0.1 V
+       (clean-clone sign-off of afbf01f, extracted ring core, other blocks schematic).

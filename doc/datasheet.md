@@ -78,7 +78,7 @@ Calibration starts when rst_n is released and needs no action from the host. The
 | cal_done rises | 173 | 365 |
 | cal_done, at most, after rst_n rises | 3.48 us | 7.32 us |
 
-In the clean-clone sign-off of 1638fd2 the cal16 bench gave cal_done 3.48 us after the release at every corner (row calibration_time_16, extracted ring core and count buffers, other blocks schematic, logic in d_cosim), and the droop bench gave 7.32 us with the 64-cycle window at tt. The stored counts can be read at any time after cal_done through table_select and table_count.
+In the clean-clone sign-off of afbf01f the cal16 bench gave cal_done 3.48 us after the release at every corner (row calibration_time_16, extracted ring core and count buffers, other blocks schematic, logic in d_cosim), and the droop bench gave 7.32 us with the 64-cycle window at tt. The stored counts can be read at any time after cal_done through table_select and table_count.
 
 ## Reading the rail
 
@@ -101,26 +101,26 @@ where S is the part of a period from the preset to the first counted edge. The l
 | phase[0:4] | 01011 | 01010 | 11010 | 10010 | 10110 | 10100 | 10101 | 00101 | 01101 | 01001 |
 | share of a period | 0.0955 | 0.1059 | 0.1134 | 0.0976 | 0.0953 | 0.0979 | 0.1175 | 0.0825 | 0.0995 | 0.0949 |
 
-S is 0.346. The cycles are then scaled to the calibration window and the table is inverted by monotone cubic interpolation of the tap voltage (scaled by vref/1.2) against ln(count). Beyond 1.50 and 1.95 V the host extends the curve by straight lines. The table itself holds whole counts of a free-running ring over the window (152 to 315 at tt), so its quantization is now the larger term.
+S is 0.346. The cycles are then scaled to the calibration window and the table is inverted by monotone cubic interpolation of the tap voltage (scaled by vref/1.2) against ln(count). Beyond 1.50 and 1.95 V the host extends the curve by straight lines. The table itself holds whole counts of a free-running ring over the window (152 to 314 at tt), so its quantization is now the larger term.
 
-As an example we take the 0 ns droop read of the droop bench at tt in the clean-clone sign-off of 1638fd2 (extracted ring core and count buffers, other blocks schematic, logic in d_cosim). The 64-cycle table holds 152, 208, 263 and 315 counts for 1.50, 1.65, 1.80 and 1.95 V, vref is 1.200 V, and 64 apertures of 4 ns counted 51 with phase[0:4] = 01011, which is state 0.
+As an example we take the 0 ns droop read of the droop bench at tt in the clean-clone sign-off of afbf01f (extracted ring core and count buffers, other blocks schematic, logic in d_cosim). The 64-cycle table holds 152, 208, 262 and 314 counts for 1.50, 1.65, 1.80 and 1.95 V, vref is 1.200 V, and 64 apertures of 4 ns counted 51 with phase[0:4] = 11010, which is state 2.
 
-1. The ring ran 51 - 1 + 0.346 + 0.0955/2 = 50.394 cycles.
-2. Scaled to the window that is 50.394 x (64 x 20 ns) / (64 x 4 ns) = 251.97.
-3. ln 251.97 = 5.529 lies between ln 208 = 5.338 and ln 263 = 5.572, so the read lies between 1.65 and 1.80 V, and the cubic gives 1.7695 V.
+1. The ring ran 51 - 1 + 0.346 + (0.0955 + 0.1059) + 0.1134/2 = 50.604 cycles.
+2. Scaled to the window that is 50.604 x (64 x 20 ns) / (64 x 4 ns) = 253.02.
+3. ln 253.02 = 5.533 lies between ln 208 = 5.338 and ln 262 = 5.568, so the read lies between 1.65 and 1.80 V, and the cubic gives 1.7748 V.
 
-The rail's mean over the aperture was 1.7684 V, so the read is 1.1 mV high, which is the figure of row droop_0ns. The whole-count path gives 51 + 0.34 - 0.5 = 50.84 cycles and reads 1.7757 V, 7.3 mV high. One count of this read is worth about 14 mV, and one state about 1.4 mV.
+The rail's mean over the aperture was 1.7684 V, so the read is 6.4 mV high, which is the figure of row droop_0ns. The whole-count path gives 51 + 0.34 - 0.5 = 50.84 cycles and reads 1.7782 V, 9.8 mV high. One count of this read is worth about 14 mV, and one state about 1.4 mV.
 
 ```python
 from elast_host import fine_cycles, read_voltage
 
-cycles = fine_cycles(51, (0, 1, 0, 1, 1))
-read_voltage(cycles, [152, 208, 263, 315], window_cycles=64, pulses=64, pulse_ns=4.0, vref=1.2)  # 1.7695
+cycles = fine_cycles(51, (1, 1, 0, 1, 0))
+read_voltage(cycles, [152, 208, 262, 314], window_cycles=64, pulses=64, pulse_ns=4.0, vref=1.2)  # 1.7748
 ```
 
 ### Read time
 
-count must be read within 300 us of the count_clear that started the read, because the held phase creeps with leakage while the ring waits between apertures. At ff_hot the creep bench gave 0.126 count over one 300 us hold and 0.007 count over a 10 us gap (rows hold_creep_read and hold_creep_gap, clean-clone sign-off of 1638fd2, extracted ring core and count buffers). A 64-aperture read therefore allows apertures up to about 4.6 us apart. A slower PWM must read fewer apertures or accept more creep, which grows linearly with the time.
+count must be read within 300 us of the count_clear that started the read, because the held phase creeps with leakage while the ring waits between apertures. At ff_hot the creep bench gave 0.126 count over one 300 us hold and 0.007 count over a 10 us gap (rows hold_creep_read and hold_creep_gap, clean-clone sign-off of afbf01f, extracted ring core and count buffers). A 64-aperture read therefore allows apertures up to about 4.6 us apart. A slower PWM must read fewer apertures or accept more creep, which grows linearly with the time.
 
 ## Pin rules
 
@@ -138,9 +138,9 @@ elast_logic comes with its own timing constraints (`rtl/elast_logic.sdc`) for a 
 
 The table is written by `doc/tables.py` from a sign-off run, one row for each row of the specification and of our own, whether met, missed or not yet measured. The Source column says what was simulated. The table that signoff writes labels every figure of the models configuration "on the schematic", but the cell netlists of the run show that every bench which lists the ring core and count buffer simulated them extracted (capacitance only), so the column is taken from those netlists. Rows marked open stand in the pending list with their reason.
 
-<!-- Generated by doc/tables.py from the clean-clone sign-off of 1638fd2. Edit the script, not this table. -->
+<!-- Generated by doc/tables.py from the clean-clone sign-off of afbf01f. Edit the script, not this table. -->
 
-Figures from the clean-clone sign-off of 1638fd2, the worst over every corner and sample of a row.
+Figures from the clean-clone sign-off of afbf01f, the worst over every corner and sample of a row.
 
 | Parameter | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -150,39 +150,39 @@ Figures from the clean-clone sign-off of 1638fd2, the worst over every corner an
 | Model 64-cycle counts at 1.50, 1.80 and 1.95 V against the ring core's (extracted once drawn) | at most 1 % | 0.3477 % | ss_cold | met | model |
 | 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference (ring core, extracted once drawn) | at most 3 counts | 1.874 counts | ss_cold | met | extracted ring core and count buffer |
 | Ring frequency with its rail at 1.95 V, at both ends of the temperature range | at most 500 MHz | 313.2 MHz | ff_hot, -40 C | met | extracted ring core and count buffer |
-| 1.50 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +9.539 mV | ss_cold, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.65 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +5.682 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.80 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +6.199 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.95 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +7.032 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator phase margin, ring halted | at least 50 deg | 62.43 deg | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator phase margin, ring running | at least 50 deg | 56.36 deg | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator start-up and tap-step settling to within 2 mV, the worst of enable and each tap step | at most 500 ns | 438 ns | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| 1.50 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +5.93 mV | ss_cold, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.65 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +5.517 mV | tt, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.80 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +6.342 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.95 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +7.305 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator phase margin, ring halted | at least 50 deg | 63.14 deg | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator phase margin, ring running | at least 50 deg | 56.98 deg | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator start-up and tap-step settling to within 2 mV, the worst of enable and each tap step | at most 500 ns | 444 ns | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
 | 16-cycle calibration done, from reset release | at most 3.5 us | 3.48 us | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Static 1.70 V read after a 16-cycle calibration | within ±45 mV | -5.192 mV | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
-| Calibration-mode power from the analog supply | at most 1.4 mW | 0.6639 mW | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Main function at typical alone: reset, 64-cycle calibration, then a static 1.70 V read, whole circuit on transistors with the logic in d_cosim | within ±25 mV | -6.975 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop 1.80 to 1.65 V every 20 ns: 64 pulses of 4 ns at 0 ns delay, error against the rail's mean over the aperture | within ±30 mV | +1.141 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 5 ns delay | within ±30 mV | -0.435 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 10 ns delay | within ±30 mV | -6.171 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 15 ns delay | within ±30 mV | -11.56 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Static 1.70 V read after a 16-cycle calibration | within ±45 mV | -4.93 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Calibration-mode power from the analog supply | at most 1.4 mW | 0.664 mW | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Main function at typical alone: reset, 64-cycle calibration, then a static 1.70 V read, whole circuit on transistors with the logic in d_cosim | within ±25 mV | -6.281 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop 1.80 to 1.65 V every 20 ns: 64 pulses of 4 ns at 0 ns delay, error against the rail's mean over the aperture | within ±30 mV | +6.45 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 5 ns delay | within ±30 mV | +0.279 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 10 ns delay | within ±30 mV | -7.209 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 15 ns delay | within ±30 mV | -6.843 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
 | Self-checking logic bench around the behavioural ring model: failed checks | at most 0 checks | 0 checks | no corner | met | RTL |
 | Reset test in Icarus: outputs unknown after reset | at most 0 outputs | 0 outputs | no corner | met | RTL |
 | Stock OpenROAD flow: detailed-route violations | at most 0 violations | 0 violations | no corner | met | flow |
 | Stock OpenROAD flow: antenna violations | at most 0 violations | 0 violations | no corner | met | flow |
-| Worst setup slack at the slow corner with a 5% derate | at least 0 ns | 0.866 ns | no corner | met | flow |
-| Worst hold slack at the slow corner with a 5% derate | at least 0 ns | 0.381 ns | no corner | met | flow |
-| Worst setup slack at the fast corner with a 5% derate | at least 0 ns | 1.653 ns | no corner | met | flow |
-| Worst hold slack at the fast corner with a 5% derate | at least 0 ns | 0.189 ns | no corner | met | flow |
-| Lowest vring from a reset during the 1.95 V tap, released at once, through the restart and path B closing again | at least -0.1 V | -0.1096 V | ss_cold | missed, open (`elast:spec:vring_restart_min` in the pending list) | extracted ring core and count buffer, other blocks schematic |
-| Current through the vmon pin, either way, with vdda, vccd or vmon held at 0 through 10 ohm and the others at their maximum | at most 10 uA | 0.02551 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
-| Current through the vdda pin, either way, while vdda is held at 0 through 10 ohm with vccd and vmon at their maximum | at most 10 uA | 0.001632 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Worst setup slack at the slow corner with a 5% derate | at least 0 ns | 0.791 ns | no corner | met | flow |
+| Worst hold slack at the slow corner with a 5% derate | at least 0 ns | 0.276 ns | no corner | met | flow |
+| Worst setup slack at the fast corner with a 5% derate | at least 0 ns | 1.657 ns | no corner | met | flow |
+| Worst hold slack at the fast corner with a 5% derate | at least 0 ns | 0.185 ns | no corner | met | flow |
+| Lowest vring from a reset during the 1.95 V tap, released at once, through the restart and path B closing again | at least -0.1 V | -0.05817 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Current through the vmon pin, either way, with vdda, vccd or vmon held at 0 through 10 ohm and the others at their maximum | at most 10 uA | 0.0255 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Current through the vdda pin, either way, while vdda is held at 0 through 10 ohm with vccd and vmon at their maximum | at most 10 uA | 0.00162 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
 | Level shifters whose output is high while vccd is held at 0 through 10 ohm with vdda and vmon at their maximum | at most 0 shifters | 0 shifters | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Lowest vring over every power-sequence case | at least -0.1 V | -4.19e-08 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Highest vring over every power-sequence case | at most 1.98 V | 1.052 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Lowest vring over every power-sequence case | at least -0.1 V | -4.265e-08 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Highest vring over every power-sequence case | at most 1.98 V | 1.3 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
 | vdda rising 500 ns after reset release: calibration done over a table whose first window opened before vdda was valid (0 or 1) | at most 0 flag | 0 flag | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Static 1.70 V read after a 16-cycle calibration that waited for a late vdda | within ±45 mV | -4.931 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Lowest vring over power-up in reset, path B on, path A on, a count clear and a reset in measurement mode (whole circuit) | at least -0.1 V | -0.05895 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
-| Highest vring over the same mode changes (whole circuit) | at most 1.98 V | 1.951 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Static 1.70 V read after a 16-cycle calibration that waited for a late vdda | within ±45 mV | -11.41 mV | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Lowest vring over power-up in reset, path B on, path A on, a count clear and a reset in measurement mode (whole circuit) | at least -0.1 V | -0.04989 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Highest vring over the same mode changes (whole circuit) | at most 1.98 V | 1.953 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
 | Counted edges while the ring is held, with the held phase stepped through the count buffer's threshold and vmon and vccd moving | at most 0 counts | 0 counts | tt | met | extracted ring core and count buffer |
 | Held-phase creep a 10 us gap, 16 apertures against the same train at 20 ns spacing | within ±0.0156 counts | +0.007113 counts | ff_hot | met | extracted ring core and count buffer |
 | Held-phase creep over the 300 us read-time limit, one hold against the same train read at once | within ±0.3 counts | +0.1259 counts | ff_hot | met | extracted ring core and count buffer |
@@ -195,6 +195,7 @@ Figures from the clean-clone sign-off of 1638fd2, the worst over every corner an
 | Per-pulse aperture error with device mismatch: 32 pulses of 4 ns against one 128 ns window at vring 1.50 V, 3 fixed-seed samples | within ±20 ps | -29.03 ps | tt, sample 1 | missed, open (`elast:spec:gating_pulse_error_mismatch` in the pending list) | extracted ring core and count buffer |
 | Tap error in the model, worst tap at its mean plus or minus 3 sigma over 30 regulator copies at the operating point (model) | at most 12 mV | 6.295 mV | ff_hot | met | model |
 | 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference, extracted ring core | at most 3 counts | 1.901 counts | ss_cold | met | extracted ring core and count buffer |
+| Model 64-cycle counts at 1.55, 1.65 and 1.85 V, between the levels of its ring runs, against the ring core's own 1280 ns apertures (model against extracted ring core) | at most 1 % | 0.3517 % | ss_cold | met | model |
 
 <!-- End of generated table -->
 
@@ -215,7 +216,7 @@ Static read accuracy over the whole rail and every combination of tap errors is 
 
 A read is the host's own conversion of the count that the model predicts, and the error is the read minus the rail. The model scans the rail from 1.50 to 1.95 V in 10 mV steps and takes each read both ways, as one 64-cycle aperture and as 64 pulses of 4 ns, and the worse of the two is the figure of row static_read_error. The same reads after a 40 C change of temperature since calibration, inside -40 to 125 C, give drift_read_error. For those the model repeats its ring runs at the new temperature, at all eight levels, and keeps the per-pulse error, creep and jitter of the calibration temperature. In the same run the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's counts of one 1280 ns aperture (row model_agreement).
 
-The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the clean-clone sign-off of 1638fd2 a single 64-cycle aperture reads within 10.1 mV at every corner, and the 64-pulse read within 15.3 mV at tt, 17.9 mV at ss_cold and 14.9 mV at ff_hot, against 25 mV. Quantization, the state weights and the table curvature alone cost 4.1 to 6.1 mV. The per-pulse error of the folded ring core (-70 to +52 ps in the model's 4- and 16-pulse runs) is the largest term, and without it the pulsed reads stay within 11.1 mV.
+The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the clean-clone sign-offs of 1638fd2 and afbf01f a single 64-cycle aperture reads within 10.1 mV at every corner, and the 64-pulse read within 15.3 mV at tt, 17.9 mV at ss_cold and 14.9 mV at ff_hot, against 25 mV. Quantization, the state weights and the table curvature alone cost 4.1 to 6.1 mV. The per-pulse error of the folded ring core (-70 to +52 ps in the model's 4- and 16-pulse runs) is the largest term, and without it the pulsed reads stay within 11.1 mV.
 
 The model's tap copies were compared with the taps bench by hand at tt on the schematic: sigma 1.25 to 2.01 mV against 1.56 to 2.16 mV, and the 1.50 V mean -0.5 mV against +2.4 mV. The model's tap term is therefore a little optimistic at 1.50 V.
 
@@ -229,11 +230,11 @@ The model's tap copies were compared with the taps bench by hand at tt on the sc
 
 ![Droop reads against the rail's mean](droop_reads.png)
 
-The four droop reads of the droop bench at tt (64 apertures of 4 ns at delays of 0, 5, 10 and 15 ns into the 20 ns triangle from 1.80 to 1.65 V), against the rail's mean over the aperture, with the ±30 mV band of the specification. Counts are turned into volts as above. The picture was drawn by `doc/plots.py` from the droop bench's run.log in the clean-clone sign-off of 1638fd2 (extracted ring core and count buffers, other blocks schematic, logic in d_cosim).
+The four droop reads of the droop bench at tt (64 apertures of 4 ns at delays of 0, 5, 10 and 15 ns into the 20 ns triangle from 1.80 to 1.65 V), against the rail's mean over the aperture, with the ±30 mV band of the specification. Counts are turned into volts as above. The picture was drawn by `doc/plots.py` from the droop bench's run.log in the clean-clone sign-off of afbf01f (extracted ring core and count buffers, other blocks schematic, logic in d_cosim).
 
 ![Count against vring](count_vs_vring.png)
 
-The count of a 64-cycle window against vring at tt, ss_cold and ff_hot, as the model's f(V) times 1280 ns, with the four table points of a calibration at the taps' nominal voltages. Drawn by `doc/plots.py` from the model bench's frequency.csv and table.csv in the clean-clone sign-off of 1638fd2 (model, from ring runs on the extracted ring core and count buffers).
+The count of a 64-cycle window against vring at tt, ss_cold and ff_hot, as the model's f(V) times 1280 ns, with the four table points of a calibration at the taps' nominal voltages. Drawn by `doc/plots.py` from the model bench's frequency.csv and table.csv in the clean-clone sign-off of afbf01f (model, from ring runs on the extracted ring core and count buffers).
 
 ![Model read error](model_read_error.png)
 

@@ -144,4 +144,4 @@ Three paths cross between clk and the ring, and each is held to a maximum delay 
 
 The window and reset bounds leave out clock latency. They are written with OpenSTA's `-ignore_clock_latency`, which other STA tools spell `-datapath_only`. The counter bound keeps the latency, because the latency of the stage clocks is the ripple that it bounds. The window and count_reset_b ports have a zero output delay against clk, so the bounds above are their whole constraint.
 
-The flow bench reads this file. It cuts elast_logic out of the routed flow top, with count_q0 as a port, and times it at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with these constraints, and its slacks count towards the flow figures. At ss_n40C_1v60 in the run that the Logic flow section names, the window port had 1.67 ns of slack, count[11] 3.45 ns, the table 7.99 ns and the count_reset_b port 13.45 ns.
+The flow bench reads this file. It cuts elast_logic out of the routed flow top, with count_q0 as a port, and times it at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with these constraints, and its slacks count towards the flow figures. In a run of the flow by hand on eb90245, before the counter clear moved a cycle, the window port at ss_n40C_1v60 had 1.67 ns of slack, count[11] 3.45 ns, the table 7.99 ns and the count_reset_b port 13.45 ns.
