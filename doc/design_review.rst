@@ -342,9 +342,10 @@ afterwards.
        27.1 and 26.5 minutes, never more than 8 runs; droop took 8.8 and 7.3 minutes and the
        model 6.6 and 7.5, so both sit at about half their limit. With the path B driver, the
        taps bench's longer first tap, row model_agreement_between (run on ring_core's core)
-       and a third flow corner, the sign-offs of c91b797 and afbf01f took 31.8 and 33.8 minutes
-       and droop 8.4 and 10.6, both over the mark (open); cal16's unchanged runs took a third
-       longer in the second, so part of it is the machine's speed.
+       and a third flow corner, the sign-offs of c91b797, afbf01f and 9cfcaf0 took 31.8, 33.8
+       and 33.9 minutes and droop 8.4, 10.6 and 9.8, and the model at tt took 8.8 in the last,
+       all over the mark (open); cal16's unchanged runs took a third longer in the second than
+       in the first, so part of it is the machine's speed.
    * - V2
      - A 64-aperture read resolves whole counts only, 14 to 25 mV each.
      - blocks static_read_error

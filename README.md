@@ -158,7 +158,7 @@ Each bench is a plain ngspice deck under `benches/`, or a command for the model 
 | logic, reset | Icarus benches of elast_logic | 1 each | under 0.1 | under 0.1 |
 | faults | fault_circuit_model (model_taps at three corners), fault_circuit (power_sequence at two), live_short_window (logic) | 6 | 4.8 | 1.1 |
 
-Droop is over half its limit (7.5 minutes): 10.6 minutes here, 8.4 in the run of c91b797, and 8.3 by hand with one other run beside it. Most of droop is the 64-cycle calibration, in which the whole circuit runs with the ring counting for 64 cycles at each of four taps; the static read and the four droop reads add the rest, and the rows need all of them from one run. Between the reads the step is set by the clock's edges, so a looser step cap does not shorten the run, and the settings tried, with what each moved, are in the failure note "Run time bought with looser simulation". The model at tt took 7.3 minutes, just under half its limit; its tt run is the longest because the drift runs go to both 67 C and -13 C. The CI run as a whole took 33.8 minutes, over the 30 we aim for. Part of that is this machine's speed, which changed by about a third between this run and the one before, and part is the added work: the taps bench's longer first tap, row model_agreement_between and the third Liberty corner of the flow. The faults took 2.0 of the 33.8 minutes.
+Droop is over half its limit (7.5 minutes): 10.6 minutes here, 8.4 in the run of c91b797, and 8.3 by hand with one other run beside it. Most of droop is the 64-cycle calibration, in which the whole circuit runs with the ring counting for 64 cycles at each of four taps; the static read and the four droop reads add the rest, and the rows need all of them from one run. Between the reads the step is set by the clock's edges, so a looser step cap does not shorten the run, and the settings tried, with what each moved, are in the failure note "Run time bought with looser simulation". The model at tt took 7.3 minutes, just under half its limit, and 8.8 minutes in the clean-clone run of 9cfcaf0, which gave the same figures in 33.9 minutes with droop at 9.8; its tt run is the longest because the drift runs go to both 67 C and -13 C. The CI run as a whole took 33.8 minutes, over the 30 we aim for. Part of that is this machine's speed, which changed by about a third between this run and the one before, and part is the added work: the taps bench's longer first tap, row model_agreement_between and the third Liberty corner of the flow. The faults took 2.0 of the 33.8 minutes.
 
 The gating decks leave the step to a tight truncation-error control (trtol 1, reltol 1e-3) with at most 100 ps in the gaps. Against reltol 1e-4 this halved a run and read the per-pulse error 6 ps lower at tt and 1.50 V and 3 ps lower at ff_hot and 1.95 V, by hand on the folded core. The whole-circuit decks run with `reltol=1e-2`, vntol 100 uV, KLU and device bypass, and droop with steps of up to 200 ps. Against reltol 3e-3 this took a third off a cal16 run at tt and moved its read by 0.01 mV. Calibration and reads share that simulation error, so the table cancels most of it, but droop's reads still carry a spread of a few mV. Changes that do not touch the read path (the counter clear a cycle later, the path B driver) moved them by up to 3.3 mV, and at tt they lie within 3.6 mV of a run at reltol 2e-3 without device bypass (failure note "Run time bought with looser simulation"). The taps deck runs with KLU and steps of up to 200 ps, which moved no tap error by more than 0.02 mV against 50 ps. The ring, threshold, loop and creep decks run with KLU, which took a tenth to a fifth off each run at the corner where it was measured; what it moved is in each deck's comment.
 
@@ -230,6 +230,6 @@ The folded ring core carries 0.56 to 0.97 fF on every stage output, and with the
 
 `make pulse-sweep` and `make crossings` were run on the folded core (records under `doc/`, extracted core). Between the two trimmed levels the per-pulse error is worse: -49.6 to +30.9 ps at tt, -104.1 to +70.9 ps at ss_cold and -29.6 to -0.7 ps at ff_hot over every 50 mV from 1.50 to 1.95 V, against the static budget's 17 ps a pulse at ff_hot and 44 ps at ss_cold. At the crossing corners it reaches -79.1 ps at ss_hot and 1.95 V and -93.0 ps at ss_hot and 1.50 V. 128 pulses against one window now stay within 3 counts at every crossing (worst 1.94 counts, ss_hot) and at every level of the sweep (worst 2.71 counts, ss_cold and 1.90 V). At ss_rc_low and 1.50 V one phase pin stood at 0.46 of vccd when the train's end was read, a code the host refuses, so that run gave the per-pulse rows no figure. Each of these stands in the pending list.
 
-Droop takes more than half its 15-minute limit in CI (8.4 and 10.6 minutes in the clean-clone runs of c91b797 and afbf01f), and CI as a whole took 31.8 and 33.8 minutes against the 30 we aim for (see Benches). The restart case of C2 is mended: path B now closes through its own slow driver, and a reset during the 1.95 V tap with an immediate release leaves vring at -0.058 V at worst (ss_cold, row vring_restart_min). `make calibration-records` was run on the folded core with the phase read-out (record under `doc/`, whole circuit on transistors): at tt and ss_cold every read is within 8.7 mV, but at ff_hot the counts fall short of the model's from 1.60 V up, not smoothly in the rail, and the reads reach -37.6 mV (64 pulses, 1.75 V) and -34.5 mV (one aperture, 1.70 V) against the 25 mV of the static read. The model report sets the record's counts beside the model's. The cause is not found yet, and the item stands in the pending list.
+Droop takes more than half its 15-minute limit in CI (8.4, 10.6 and 9.8 minutes in the clean-clone runs of c91b797, afbf01f and 9cfcaf0), the model at tt took 8.8 minutes in the last of them, and CI as a whole took 31.8, 33.8 and 33.9 minutes against the 30 we aim for (see Benches). The restart case of C2 is mended: path B now closes through its own slow driver, and a reset during the 1.95 V tap with an immediate release leaves vring at -0.058 V at worst (ss_cold, row vring_restart_min). `make calibration-records` was run on the folded core with the phase read-out (record under `doc/`, whole circuit on transistors): at tt and ss_cold every read is within 8.7 mV, but at ff_hot the counts fall short of the model's from 1.60 V up, not smoothly in the rail, and the reads reach -37.6 mV (64 pulses, 1.75 V) and -34.5 mV (one aperture, 1.70 V) against the 25 mV of the static read. The model report sets the record's counts beside the model's. The cause is not found yet, and the item stands in the pending list.
 
 The design review and what covers each finding are in the design review document under `doc/`, the design failures met on the way are under `doc/failures/`, and the records of the crossings, of the per-pulse sweep and of the calibrations (folded core), and of the start-phase sweep (earlier core) are under `doc/` too.
