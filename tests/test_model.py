@@ -76,12 +76,17 @@ def test_tap_figures_take_the_worst_tap_either_way(means, sigmas, worst):
     assert found["tap_mean_mv_150"] == means[0] and found["tap_sigma_mv_195"] == sigmas[3]
 
 
-def test_model_bench_refuses_an_unknown_part(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+def bench_part(monkeypatch, folder, header, netlist, part):
+    """signoff's environment for the model bench at 27 C, and the part as its argument."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(sys, "argv", ["bench.py", "tap"])
+    monkeypatch.setattr(sys, "argv", ["bench.py", part])
+
+
+def test_model_bench_refuses_an_unknown_part(monkeypatch, tmp_path, capsys):
+    bench_part(monkeypatch, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tap")
     assert bench.main() == 1
     assert "unknown part" in capsys.readouterr().err
 
@@ -377,11 +382,7 @@ def between_runner(tmp_path, monkeypatch, windows, ring_log="ring_5ns.log"):
 
 def between_part(runner, monkeypatch):
     """The bench's environment and arguments for the part between, in the runner's folder."""
-    monkeypatch.setenv("SIGNOFF_DIR", runner.folder)
-    monkeypatch.setenv("SIGNOFF_HEADER", runner.header)
-    monkeypatch.setenv("SIGNOFF_NETLIST", runner.netlist)
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(sys, "argv", ["bench.py", "between"])
+    bench_part(monkeypatch, runner.folder, runner.header, runner.netlist, "between")
 
 
 def test_between_levels_lie_between_the_ring_levels():
