@@ -63,6 +63,7 @@ help:
 	@echo "make flow-bench    elast_logic through the OpenROAD flow with slow and fast STA (about 3 minutes)"
 	@echo "make layout        draw the ring core and count buffer with Magic; make layout-png, the picture"
 	@echo "make crossings     the blocks' shortest benches where the specification's ranges cross (outside CI)"
+	@echo "make loop-crossings  the loop bench at both supply and temperature ends for tt, ss and ff (outside CI)"
 	@echo "make pulse-sweep   gating at every 50 mV from 1.50 to 1.95 V at three corners (outside CI)"
 	@echo "make phase-sweep   gating with the pulsed run's start phase at eight values (outside CI)"
 	@echo "make calibration-records  full 64-cycle calibrations on transistors at every corner (outside CI)"

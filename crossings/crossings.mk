@@ -7,7 +7,7 @@ CROSSING_CORNERS := ss_hot,ff_cold_low,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := ring gating threshold loop power_sequence cal16
 CROSSINGS_JOBS ?= 8
 
-.PHONY: crossings phase-sweep pulse-sweep
+.PHONY: crossings loop-crossings phase-sweep pulse-sweep
 
 # Each run's log is kept, so a bench that fails to run shows in the record too.
 crossings: build
@@ -43,3 +43,13 @@ pulse-sweep: build
 	$(SIGNOFF) sim signoff/elast.toml gating --corner tt,ss_cold,ff_hot --at level=$(SWEEP_LEVELS) \
 	  -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/pulse_sweep > $(CROSSINGS_OUT)/pulse_sweep.log 2>&1 || true
 	$(PYTHON) crossings/report.py "Per-pulse error over the rail" pulse-sweep $(CROSSINGS_OUT) pulse_sweep > doc/pulse_sweep.md
+
+# Regulator loop at 3.0 and 3.6 V with -40 and 125 C for tt, ss and ff, each with its own passives
+LOOP_CROSSINGS := tt_3v0_cold,tt_3v0_hot,tt_3v6_cold,tt_3v6_hot,ss_cold,ss_hot,ss_3v6_cold,ss_3v6_hot,ff_cold_low,ff_3v0_hot,ff_3v6_cold,ff_hot
+
+loop-crossings: build
+	mkdir -p $(CROSSINGS_OUT)
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) loop --corner $(LOOP_CROSSINGS) -j $(CROSSINGS_JOBS) \
+	  --out $(CROSSINGS_OUT)/loop_crossings > $(CROSSINGS_OUT)/loop_crossings.log 2>&1 || true
+	$(PYTHON) crossings/report.py "Regulator loop at the crossings" loop-crossings $(CROSSINGS_OUT) loop_crossings \
+	  > doc/loop_crossings.md

@@ -32,18 +32,19 @@ def section(folder, corner):
 
 def main(arguments):
     title, target, folder, corners = arguments[0], arguments[1], Path(arguments[2]), arguments[3:]
-    lines = [f"# {title}", "",
-             f"Written by `make {target}` (crossings/report.py) from its own runs. "
+    intro = (f"Written by `make {target}` (crossings/report.py) from its own runs. "
              "Each section lists every row that its benches reached, met or not. The status and view columns are signoff's, "
              "which names every view of this configuration schematic, so each section counts the runs whose cell netlists held "
-             "the extracted ring core. "
-             "A run that sets its own rail level judges both per-pulse rows at that level, so read each "
-             "per-pulse figure against the limit of its own level (20 ps at 1.50 V, 12 ps at 1.95 V).", ""]
-    complete = True
+             "the extracted ring core.")
+    sections, complete = [], True
     for corner in corners:
         body, found = section(folder, corner)
-        lines += body + [""]
+        sections += body + [""]
         complete &= found
+    if any("Per-pulse aperture error" in line for line in sections):
+        intro += (" A run that sets its own rail level judges both per-pulse rows at that level, so read each "
+                  "per-pulse figure against the limit of its own level (20 ps at 1.50 V, 12 ps at 1.95 V).")
+    lines = [f"# {title}", "", intro, "", *sections]
     print("\n".join(lines).rstrip())
     return 0 if complete else 1
 

@@ -6,13 +6,17 @@ import subprocess
 _FIGURE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$")
 
 
-def run_deck(folder, text):
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
+def figures_of(output):
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = _FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def run_deck(folder, text):
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
+    return figures_of(result.stdout)

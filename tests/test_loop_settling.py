@@ -22,7 +22,7 @@ def run(tmp_path, netlist):
         "let restart_vcal = 0",
         "meas tran restart_vcal find v(vcal) at=1850n",
         'set restart_vcal = "$&restart_vcal"',
-        bench_part("* settling to 2 mV", "* loop gain at the"),
+        bench_part("* settling to 2 mV", "* loop gain at every tap"),
         bench_part("* the reset must come on a settled", "end"),
         ".endc",
     ])
