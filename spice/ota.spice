@@ -18,9 +18,12 @@ xtail2 tail pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32
 xin_n mirror inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
 xin_p stage1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
 
-* NMOS mirror load, 100 um2 each, about 0.3 V overdrive
-xload_d mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_o stage1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* NMOS mirror load, 16 um2 each, about 0.3 V overdrive
+* Kept small because the mirror's pole costs the regulator phase at crossover. At 100 um2
+* (pole near 40 MHz) the margin at the 1.50 V tap was 10 deg lower. The tap sigma in the
+* model's regulator copies at tt rose from 1.2-2.0 mV to 1.7-2.5 mV, inside the tap budget.
+xload_d mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_o stage1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage, 20 uA
 xgain out stage1 gain_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,9 +37,10 @@ xsource2 out pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.3
 xstage1_hold stage1 pd nbias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller capacitor and nulling resistor
-* The 48 kohm resistor sits well above 1/gm of the second stage (12 kohm), so the zero lands
-* in the left half plane near 1.7 MHz, below crossover, where it offsets the vcal pole.
-xzero stage1 miller vss sky130_fd_pr__res_high_po_0p69 l=100
+* The 57 kohm resistor sits well above 1/gm of the second stage (12 kohm), so the zero lands
+* in the left half plane near 1.3 MHz, below crossover, where it offsets the vcal pole. At
+* ff_hot the resistor is lower and 1/gm higher, which moves the zero up, so it is not smaller.
+xzero stage1 miller vss sky130_fd_pr__res_high_po_0p69 l=120
 xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * estimated wire loads

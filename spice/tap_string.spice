@@ -83,9 +83,11 @@ xhigh6b high_5 high_6 vss sky130_fd_pr__res_high_po_2p85 l=23.33
 xhigh7a high_6 vcal vss sky130_fd_pr__res_high_po_2p85 l=23.33
 xhigh7b high_6 vcal vss sky130_fd_pr__res_high_po_2p85 l=23.33
 
-* feed-forward capacitor, 1.25 pF
-* It cancels the pole of the tap impedance with the 400 um2 pair's gate capacitance.
-xlead vcal fb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* feed-forward capacitor, 1.57 pF
+* It cancels the pole of the tap impedance with the 400 um2 pair's gate capacitance, and a
+* little more at the 1.50 V tap, whose top resistance is the smallest. A larger one slows the
+* tap steps (top resistance times the capacitor).
+xlead vcal fb sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * tap switches, no DC current
 xswitch0 tap0 sel0 fb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
