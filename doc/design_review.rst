@@ -496,3 +496,8 @@ afterwards.
        regulator, as the sequencer does.
      - row vring_restart_min on the loop bench at every corner: -0.039 V at tt, -0.058 V at ss_cold and -0.016 V at ff_hot against -0.1 V
        (clean-clone sign-off of afbf01f, extracted ring core, other blocks schematic).
+   * - V12
+     - Idle loop gain at the 1.50 V tap, path B open: 40.6 deg at ff_hot.
+     - margin below limit
+     - Mirror cut to 16 um2, 57 kohm nulling resistor, 1.57 pF feed-forward.
+     - loop rows over every tap and condition: 55.9 deg worst, ff_hot (5846ce9).

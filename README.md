@@ -32,6 +32,7 @@ make test    # unit tests, then signoff run on every configuration in signoff/, 
 
 ```
 make crossings             # each block's shortest bench where the specification's ranges cross (about 40 min on 8 cores)
+make loop-crossings        # the loop bench at 3.0 and 3.6 V with -40 and 125 C for tt, ss and ff (about 8 min on 8 cores)
 make phase-sweep           # gating at ff, -40 C, 1.95 V with the pulsed run's start phase at eight values
 make pulse-sweep           # gating at every 50 mV from 1.50 to 1.95 V at tt, ss_cold and ff_hot (about 25 min on 8 cores)
 make calibration-records   # full 64-cycle calibrations and static reads on transistors at every corner (about 20 min)
@@ -124,7 +125,9 @@ Figures from the clean-clone sign-off of afbf01f, the worst over every corner an
 
 <!-- End of generated table -->
 
-The ring bench in the same run finds the ten held states in the host's order at every corner, level and temperature end, and a start offset of 0.31 to 0.38 of a period, against the host's fixed 0.346 from tt. The records of `make crossings`, `make phase-sweep` and `make calibration-records` under `doc/` were made on the earlier, unfolded core (crossings and phase sweep at a00562f), and none of them, nor `make pulse-sweep`, has been run on the folded core yet.
+The ring bench in the same run finds the ten held states in the host's order at every corner, level and temperature end, and a start offset of 0.31 to 0.38 of a period, against the host's fixed 0.346 from tt.
+
+The two regulator phase-margin rows are the worst over all four taps. The ring-halted row takes the loop gain with path B open, when only the feedback string loads vcal, and with path B closed on the ring held in its preset. The ring-running row loads vcal with the running ring's current and conductance, both measured at each tap in the same run's transient, because an AC analysis cannot run the ring. At every corner the lowest margin comes at the 1.50 V tap with path B open. `make loop-crossings` runs the loop bench at 3.0 and 3.6 V with -40 and 125 C for tt, ss and ff, each with its own passives (record "Regulator loop at the crossings" under `doc/`, runs at 5846ce9, extracted ring core, other blocks schematic). There the ring-halted margin is at least 55.9 deg (ff_hot), the running margin at least 62.2 deg (ff at 3.6 V and -40 C) and the settling at most 489 ns (ss_hot, the restart after a reset). The loop rows in the record of `make crossings` were taken before the loop bench covered every tap.
 
 ## Read model
 
@@ -144,7 +147,7 @@ Each bench is a plain ngspice deck under `benches/`, or a command for the model 
 | gating | 128 pulses of 4 ns against a 512 ns window, vring 1.50 and 1.95 V, phase pins read in every gap | 6, and 3 in ring_core | 25.8 and 16.2 | 4.9 and 7.2 |
 | gating_mismatch | 32 pulses against a 128 ns window, 1.50 V, tt | 3 samples | 3.5 | 1.4 |
 | taps | regulator with the running ring and its count buffers, path B 100 ns after the regulator as in the sequencer, tap 0 600 ns and the others 400 ns | 60 | 81.6 | 2.0 |
-| loop | AC loop gain idle and running, start-up, tap steps and a restart from 1.95 V | 3 | 10.0 | 3.5 |
+| loop | AC loop gain at every tap with path B open, with the ring in its preset and with the running ring's load, start-up, tap steps and a restart from 1.95 V | 3 | 10.0 | 3.5 |
 | cal16 | whole circuit, 16-cycle calibration, static read, power, vring over every mode change | 3 | 14.7 | 5.4 |
 | droop | whole circuit, 64-cycle calibration, static read, four droop reads | 1 | 10.6 | 10.6 |
 | power_sequence | elast with each supply held at 0 | 2 | 2.4 | 1.3 |
