@@ -73,8 +73,8 @@ First review
      - With vdda at 0 both rail switches conduct and the pass device back-powers vdda from
        the core rail.
      - reliability
-     - Path A's gate driver runs from max(vdda, vmon). Every level shifter defaults to off
-       while vccd is absent.
+     - Path A's gate driver runs from max(vdda, vmon). Once vdda is up, every level shifter
+       defaults to off while vccd is absent.
      - power_sequence bench at ss_cold and ff_hot: currents into vmon and vdda, vring, and
        the level shifters left on without vccd. The planted fault fault_circuit (a level
        shifter's default pull-up on the wrong node) is caught by it.
@@ -501,3 +501,9 @@ afterwards.
      - margin below limit
      - Mirror cut to 16 um2, 57 kohm nulling resistor, 1.57 pF feed-forward.
      - loop rows over every tap and condition: 55.9 deg worst, ff_hot (5846ce9).
+   * - V13
+     - The datasheet said the shifters stay off while vdda ramps without vccd, and gave no
+       rule for sampling count and phase after an aperture.
+     - documents untrue
+     - Pin rules and read steps say what holds.
+     - none, documents only

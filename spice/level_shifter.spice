@@ -1,4 +1,4 @@
-* vccd to vdda level shifter, off while vccd is absent
+* vccd to vdda level shifter, off while vccd is absent once vdda is up
 
 .subckt level_shifter in out out_b vccd vdda vss
 
@@ -17,6 +17,8 @@ xlatch_b node_b node_a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12
 * With vccd at 0 both pull-downs are off. The pull-up on node_a is then fully on and
 * node_a in turn turns on the leak on node_b, so the latch settles with out low.
 * With vccd present the pull-up is weak (gate at vccd) and pull_a overrides it.
+* While vdda ramps with vccd absent, the pull-up is far weaker than the latch PMOS and sets
+* the latch only once vdda is well above the thresholds, so until then the outputs can follow vdda.
 xdefault node_a vccd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xleak node_b node_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -47,7 +47,7 @@ After a sign-off run, `make tables RUN="clean-clone sign-off of 1234abc"` writes
 | ring_core | spice/ring_core.spice, layout/ring_core.tcl | NAND and four inverters with a hold gate before every stage, enable gate, ring reset, rail paths A and B, path A driver on max(vdda, vmon), vring clamp while both paths are off, vring decoupling |
 | count_buffer | spice/count_buffer.spice, layout/count_buffer.tcl | Schmitt input on vring, clock output and phase output at vccd swing |
 | ring_readout | spice/ring_readout.spice | ring_core with a count buffer on each of its five held nodes |
-| level_shifter | spice/level_shifter.spice | vccd to vdda, off by default while vccd is absent |
+| level_shifter | spice/level_shifter.spice | vccd to vdda, off by default while vccd is absent, once vdda is up |
 | path_b_driver | spice/path_b_driver.spice | path B gate on vdda after its level shifter, quick to open and slow (12 to 41 ns) to close |
 | ota | spice/ota.spice | two-stage Miller OTA, g5v0d10v5 PMOS pair |
 | tap_string | spice/tap_string.spice | res_high_po_2p85 string and four tap switches |

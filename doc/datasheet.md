@@ -87,7 +87,7 @@ A read goes as follows:
 1. After cal_done, read the four table entries through table_select and table_count.
 2. With aperture low, pulse count_clear, and wait at least 9 clock cycles (180 ns) from its rising edge before the first aperture. The clear is synchronised, presets the ring phase and clears the counter, and the aperture is armed again at most 8 cycles (160 ns) after count_clear rises. An aperture inside that latency is not counted, but one that rises in the last two cycles before arming can be counted in part, so the wait has no exception. The droop testbench leaves 320 ns.
 3. Send the aperture train, for example 64 pulses of 4 ns, each placed on the PWM edge of interest. The ring runs only while aperture is high.
-4. With aperture low, read count and phase[4:0].
+4. With aperture low, read count and phase[4:0]. Sample them together, and use the read once two samples a clock cycle apart agree, because a held node that stopped near its threshold can still add one counted edge after the aperture falls.
 5. Turn count and phase into volts on the host (`host/elast_host.py`, fine_cycles and read_voltage).
 
 The halted ring holds more than its count. Each of the five held nodes sits on one side of its stage's threshold, and a five-stage ring passes ten states a period, so the phase pins name the state k from 0 to 9 in which the ring stopped (state 0 begins with the counted edge, and the preset leaves state 7). The host gives each state its part of a period, W(k) for the states before it and w(k) for the state itself, and turns a read into ring cycles as
@@ -127,10 +127,10 @@ count must be read within 300 us of the count_clear that started the read, becau
 - rst_n must stay low until vdda, vref and ibias are valid. The vdda-present detector holds the logic in reset while vdda is missing, but nothing watches vref or ibias, and a table taken before they settle is wrong.
 - aperture must stay low from reset until cal_done, and for 9 clock cycles (180 ns) from the rising edge of count_clear. If it is high at the end of calibration, cal_done waits for it to fall.
 - Each aperture must be at least 1 ns wide, because shorter pulses do not get through the enable gate at the slow corners and the low end of the rail.
-- count is valid only while the ring is halted, that is, with aperture low.
+- count and phase[4:0] are read only while the ring is halted, that is, with aperture low, and are sampled together as step 4 of the read procedure says.
 - count_clear acts only in measurement mode. A clear asked for while aperture is high waits until aperture has been seen low.
 - short_window is sampled once at reset release.
-- The supplies may come up in any order. Until vccd is valid every level shifter holds its switch off, and path A stays off while vdda is missing.
+- The supplies may come up in any order. Once vdda is up, every level shifter holds its switch off until vccd is valid. While vdda ramps with vccd absent, the switches can close briefly, and vmon can then supply current into vring and vcal. Path A stays off while vdda is missing.
 
 elast_logic comes with its own timing constraints (`rtl/elast_logic.sdc`) for a chip that places it with the clock gate and counter bit 0 beside the ring. The section Port timing of the elast_logic README gives the budgets that those constraints leave to the chip.
 
