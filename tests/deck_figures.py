@@ -15,8 +15,20 @@ def figures_of(output):
     return figures
 
 
-def run_deck(folder, text):
+def deck_part(path, first, last):
+    """The lines of a deck from the first that starts with `first` to the next that starts with `last`."""
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(first))
+    end = next(index for index, line in enumerate(lines) if index > start and line.startswith(last))
+    return "\n".join(lines[start:end + 1])
+
+
+def deck_output(folder, text):
     deck = folder / "deck.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
-    return figures_of(result.stdout)
+    return result.stdout
+
+
+def run_deck(folder, text):
+    return figures_of(deck_output(folder, text))

@@ -1,42 +1,18 @@
 import cmath
 import math
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 from deck_figures import figures_of
+from loop_bench import CASES, bench_part, run_control
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 RING_LINE = re.compile(r"^running ring at tap (\d): (\S+) V, (\S+) A, (\S+) S$")
 
 
-def bench_part(first, last):
-    lines = (ROOT / "benches" / "loop.sp").read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(first))
-    end = next(index for index, line in enumerate(lines) if index > start and line.startswith(last))
-    return "\n".join(lines[start:end + 1])
-
-
-def run(folder, text):
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
-    return result.stdout
-
-
 def ring_run(tmp_path, netlist):
-    control = "\n".join([
-        ".control",
-        "tran 1n 1900n 0 1n",
-        bench_part("* running ring at each tap", "set ring_plot"),
-        "let measured = $ring_measured",
-        "print measured",
-        ".endc",
-    ])
-    sequence = f".include {ROOT / 'benches' / 'sequence.spice'}"
-    output = run(tmp_path, netlist + "\n" + sequence + "\n" + control + "\n.end\n")
+    output = run_control(tmp_path, netlist, "tran 1n 1900n 0 1n",
+                         bench_part("* running ring at each tap", "set ring_plot"),
+                         "let measured = $ring_measured", "print measured")
     taps = {int(match.group(1)): tuple(float(value) for value in match.groups()[1:])
             for match in map(RING_LINE.match, output.splitlines()) if match}
     return figures_of(output)["measured"], taps
@@ -99,8 +75,7 @@ def loop_run(tmp_path, ring=RING_G, measured=1, **values):
              "let ring_g = vector(4)", "let ring_i = vector(4)", "let ring_v = vector(4)"]
     for tap, conductance in enumerate(ring):
         setup += [f"let ring_g[{tap}] = {conductance}", f"let ring_i[{tap}] = 1e-4", f"let ring_v[{tap}] = 1.5"]
-    control = "\n".join([".control", *setup, bench_part("* loop gain at every tap", "* transient figures"), ".endc"])
-    return figures_of(run(tmp_path, text + "\n" + control + "\n.end\n"))
+    return figures_of(run_control(tmp_path, text, *setup, bench_part("* loop gain at every tap", "* transient figures")))
 
 
 def test_idle_worst_at_the_top_tap_with_path_b_closed(tmp_path):

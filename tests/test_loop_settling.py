@@ -1,33 +1,18 @@
-import re
-from pathlib import Path
-
 import pytest
-from deck_figures import run_deck
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
-
-
-def bench_part(first, last):
-    lines = (ROOT / "benches" / "loop.sp").read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(first))
-    end = next(index for index, line in enumerate(lines) if index > start and line.startswith(last))
-    return "\n".join(lines[start:end + 1])
+from deck_figures import figures_of
+from loop_bench import CASES, bench_part, run_control
 
 
 def run(tmp_path, netlist):
-    control = "\n".join([
-        ".control",
+    return figures_of(run_control(
+        tmp_path, netlist,
         "tran 1n 2490n 0 50p",
         "let restart_vcal = 0",
         "meas tran restart_vcal find v(vcal) at=1850n",
         'set restart_vcal = "$&restart_vcal"',
         bench_part("* settling to 2 mV", "* loop gain at every tap"),
         bench_part("* the reset must come on a settled", "end"),
-        ".endc",
-    ])
-    sequence = f".include {ROOT / 'benches' / 'sequence.spice'}"
-    return run_deck(tmp_path, netlist + "\n" + sequence + "\n" + control + "\n.end\n")
+    ))
 
 
 def known(start_end="300n", restart_end="2330n"):
