@@ -13,6 +13,7 @@ from elast_model import host
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RECORD_RAILS = [round(1.50 + 0.05 * step, 2) for step in range(10)]
+BEHIND = "XSPICE time is behind vtime"
 
 
 class Replay(bench.Runner):
@@ -154,7 +155,11 @@ def records_table(corners, records_folder):
     for name, corner in corners.items():
         log = os.path.join(records_folder, name, "run.log")
         with open(log) as source:
-            values = host.figures(source.read())
+            text = source.read()
+        if BEHIND in text:
+            lines.append(f"| {name} | the record's run failed: its co-simulation fell behind ngspice | | | | |")
+            continue
+        values = host.figures(text)
         for volts in RECORD_RAILS:
             tag = f"{round(volts * 100) - 100:02d}"
             pulsed = model.preset_count(corner.ring, volts, model.pulse_train_time_ns(

@@ -114,3 +114,9 @@ def test_main_fails_when_any_corner_fails(tmp_path, capsys):
     assert "- ss_cold: run.log is garbled" in output
     assert "- ff_hot: no run.log" in output
     assert "calibration_records ff_hot: ngspice exited with 1" in output
+
+
+def test_cosimulation_behind_fails_the_run(tmp_path):
+    folder = run_folder(tmp_path, "tt", "calibration_records_behind.log")
+    with pytest.raises(report.RunFailure, match=r"fell behind ngspice 2 times \(at 6\.08, 7\.38 us\)"):
+        report.read_run(folder)

@@ -510,3 +510,12 @@ def test_taps_row_with_one_end_fails(tmp_path):
                       'tap_1v50,"tt, 3sigma of 20 samples",-1.0,mV,schematic\n')
     with pytest.raises(ValueError):
         report.tap_rows(str(values))
+
+
+def test_record_run_that_fell_behind_is_not_compared(tmp_path):
+    run = tmp_path / "tt"
+    run.mkdir()
+    behind = os.path.join(os.path.dirname(__file__), "cases", "calibration_records_behind.log")
+    run.joinpath("run.log").write_text(open(behind).read())
+    lines = report.records_table({"tt": None}, str(tmp_path))
+    assert lines[2:] == ["| tt | the record's run failed: its co-simulation fell behind ngspice | | | | |"]

@@ -9,3 +9,5 @@ The model bench's files under `plots/elast/spec/model/` (frequency.csv, table.cs
 Under `model/`, `ring_5ns.log` is a made-up model ring log of a 5 ns period with its phase crossings, `ring_no_phase.log` the same log without them, and `window_254.log`, `window_256.log` and `window_258.log` made-up window logs with those counts, for the tests of `model/bench.py between`.
 
 `loop_ring_load.cir` steps vcal through the four taps, 20 mV high for the first 200 ns of each span, with a ring current of a + b*v + c*v^2, so the running ring's conductance at each tap is known exactly. `loop_gain.cir` is a two-pole loop behind the loop bench's Middlebrook probe, whose second pole moves with the tap, path B and the ring load, so the phase margin of every case follows from its equation.
+
+`calibration_records_behind.log` is `calibration_records_run.log` with two of ngspice's "XSPICE time is behind vtime" messages (at 6.08 and 7.38 us) in the middle, as a co-simulation that fell behind prints them.
