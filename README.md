@@ -233,6 +233,6 @@ The folded ring core carries 0.56 to 0.97 fF on every stage output, and with the
 
 `make pulse-sweep` and `make crossings` were run on the folded core (records under `doc/`, extracted core). Between the two trimmed levels the per-pulse error is worse: -49.6 to +30.9 ps at tt, -104.1 to +70.9 ps at ss_cold and -29.6 to -0.7 ps at ff_hot over every 50 mV from 1.50 to 1.95 V, against the static budget's 17 ps a pulse at ff_hot and 44 ps at ss_cold. At the crossing corners it reaches -79.1 ps at ss_hot and 1.95 V and -93.0 ps at ss_hot and 1.50 V. 128 pulses against one window now stay within 3 counts at every crossing (worst 1.94 counts, ss_hot) and at every level of the sweep (worst 2.71 counts, ss_cold and 1.90 V). At ss_rc_low and 1.50 V one phase pin stood at 0.46 of vccd when the train's end was read, a code the host refuses, so that run gave the per-pulse rows no figure. Each of these stands in the pending list.
 
-Droop takes more than half its 15-minute limit in CI (7.6 and 8.9 minutes in the clean-clone runs of f2e433c and 8972b59, and 8.4 to 10.6 minutes in the three runs before them), the model at tt took 7.6 minutes in both, and CI as a whole took 28.4 and 31.7 minutes against the 30 we aim for (see Benches). The restart case of C2 is mended: path B now closes through its own slow driver, and a reset during the 1.95 V tap with an immediate release leaves vring at -0.059 V at worst (ss_cold, row vring_restart_min). `make calibration-records` was run on the folded core with the phase read-out (record under `doc/`, whole circuit on transistors): at tt and ss_cold every read is within 8.7 mV, but at ff_hot the counts fall short of the model's from 1.60 V up, not smoothly in the rail, and the reads reach -37.6 mV (64 pulses, 1.75 V) and -34.5 mV (one aperture, 1.70 V) against the 25 mV of the static read. The model report sets the record's counts beside the model's. The cause is not found yet, and the item stands in the pending list.
+Droop takes more than half its 15-minute limit in CI (7.6 and 8.9 minutes in the clean-clone runs of f2e433c and 8972b59, and 8.4 to 10.6 minutes in the three runs before them), the model at tt took 7.6 minutes in both, and CI as a whole took 28.4 and 31.7 minutes against the 30 we aim for (see Benches). The restart case of C2 is mended: path B now closes through its own slow driver, and a reset during the 1.95 V tap with an immediate release leaves vring at -0.059 V at worst (ss_cold, row vring_restart_min). `make calibration-records` was run again at 8972b59 (record under `doc/`, whole circuit on transistors): at ss_cold every read is within 8.7 mV, but at ff_hot the counts fall short of the model's from 1.70 V up, not smoothly in the rail, and the reads reach -102.2 mV (64 pulses, 1.80 V) and +20.2 mV (one aperture, 1.85 V) against the 25 mV of the static read. The record made before the path B driver and the counter-clear change reached -37.6 mV there. The model report sets the record's counts beside the model's. The tt run's co-simulation fell behind ngspice twice ("XSPICE time is behind vtime"), so the record counts it as failed, and cal16 at ff_hot logged the same message once in the last two clean-clone runs, which no CI bench fails on yet. Neither cause is found yet, and both items stand in the pending list.
 
 The design review and what covers each finding are in the design review document under `doc/`, the design failures met on the way are under `doc/failures/`, and the records of the crossings, of the per-pulse sweep and of the calibrations (folded core), and of the start-phase sweep (earlier core) are under `doc/` too.

@@ -224,7 +224,7 @@ In the same run the model's tap copies have a sigma of 1.63 to 2.58 mV against 1
 
 ## Calibration records
 
-`make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record under `doc/` names the commit and command that made it, and the model report sets its counts beside the model's. On the folded core with the phase read-out every read at tt and ss_cold is within 8.7 mV, but at ff_hot the counts fall short of the model's from 1.60 V up and the reads reach -37.6 mV (64 pulses, 1.75 V) and -34.5 mV (one aperture, 1.70 V), outside the ±25 mV of the static read. The cause is not found yet; the item stands in the pending list.
+`make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record under `doc/` names the commit and command that made it, and the model report sets its counts beside the model's. In the record made at 8972b59 every read at ss_cold is within 8.7 mV. At ff_hot the counts fall short of the model's from 1.70 V up, the table's 1.80 V entry by 9 counts, and the reads reach -102.2 mV (64 pulses, 1.80 V) and +20.2 mV (one aperture, 1.85 V), outside the ±25 mV of the static read at 1.80 V. The tt run's co-simulation fell behind ngspice twice, so the record counts it as failed. Neither cause is found yet, and both items stand in the pending list.
 
 ## Plots
 
