@@ -87,7 +87,7 @@ A read goes as follows:
 1. After cal_done, read the four table entries through table_select and table_count.
 2. With aperture low, pulse count_clear, and wait at least 9 clock cycles (180 ns) from its rising edge before the first aperture. The clear is synchronised, presets the ring phase and clears the counter, and the aperture is armed again at most 8 cycles (160 ns) after count_clear rises. An aperture inside that latency is not counted, but one that rises in the last two cycles before arming can be counted in part, so the wait has no exception. The droop testbench leaves 320 ns.
 3. Send the aperture train, for example 64 pulses of 4 ns, each placed on the PWM edge of interest. The ring runs only while aperture is high.
-4. With aperture low, read count and phase[4:0].
+4. With aperture low, read count and phase[4:0]. Sample them together, and use the read once two samples a clock cycle apart agree, because a held node that stopped near its threshold can still add one counted edge after the aperture falls.
 5. Turn count and phase into volts on the host (`host/elast_host.py`, fine_cycles and read_voltage).
 
 The halted ring holds more than its count. Each of the five held nodes sits on one side of its stage's threshold, and a five-stage ring passes ten states a period, so the phase pins name the state k from 0 to 9 in which the ring stopped (state 0 begins with the counted edge, and the preset leaves state 7). The host gives each state its part of a period, W(k) for the states before it and w(k) for the state itself, and turns a read into ring cycles as
@@ -120,17 +120,17 @@ read_voltage(cycles, [152, 208, 262, 314], window_cycles=64, pulses=64, pulse_ns
 
 ### Read time
 
-count must be read within 300 us of the count_clear that started the read, because the held phase creeps with leakage while the ring waits between apertures. At ff_hot the creep bench gave 0.126 count over one 300 us hold and 0.007 count over a 10 us gap (rows hold_creep_read and hold_creep_gap, clean-clone sign-off of afbf01f, extracted ring core and count buffers). A 64-aperture read therefore allows apertures up to about 4.6 us apart. A slower PWM must read fewer apertures or accept more creep, which grows linearly with the time.
+count must be read within 300 us of the count_clear that started the read, because the held phase creeps with leakage while the ring waits between apertures. At ff_hot the creep bench gave 0.126 count over one 300 us hold and 0.007 count over a 10 us gap (rows hold_creep_read and hold_creep_gap, clean-clone sign-off of 8972b59, extracted ring core and count buffers). A 64-aperture read therefore allows apertures up to about 4.6 us apart. A slower PWM must read fewer apertures or accept more creep, which grows linearly with the time.
 
 ## Pin rules
 
 - rst_n must stay low until vdda, vref and ibias are valid. The vdda-present detector holds the logic in reset while vdda is missing, but nothing watches vref or ibias, and a table taken before they settle is wrong.
 - aperture must stay low from reset until cal_done, and for 9 clock cycles (180 ns) from the rising edge of count_clear. If it is high at the end of calibration, cal_done waits for it to fall.
 - Each aperture must be at least 1 ns wide, because shorter pulses do not get through the enable gate at the slow corners and the low end of the rail.
-- count is valid only while the ring is halted, that is, with aperture low.
+- count and phase[4:0] are read only while the ring is halted, that is, with aperture low, and are sampled together as step 4 of the read procedure says.
 - count_clear acts only in measurement mode. A clear asked for while aperture is high waits until aperture has been seen low.
 - short_window is sampled once at reset release.
-- The supplies may come up in any order. Until vccd is valid every level shifter holds its switch off, and path A stays off while vdda is missing.
+- The supplies may come up in any order. Once vdda is up, every level shifter holds its switch off until vccd is valid. While vdda ramps with vccd absent, the switches can close briefly, and vmon can then supply current into vring and vcal. Path A stays off while vdda is missing.
 
 elast_logic comes with its own timing constraints (`rtl/elast_logic.sdc`) for a chip that places it with the clock gate and counter bit 0 beside the ring. The section Port timing of the elast_logic README gives the budgets that those constraints leave to the chip.
 
@@ -138,33 +138,35 @@ elast_logic comes with its own timing constraints (`rtl/elast_logic.sdc`) for a 
 
 The table is written by `doc/tables.py` from a sign-off run, one row for each row of the specification and of our own, whether met, missed or not yet measured. The Source column says what was simulated. The table that signoff writes labels every figure of the models configuration "on the schematic", but the cell netlists of the run show that every bench which lists the ring core and count buffer simulated them extracted (capacitance only), so the column is taken from those netlists. Rows marked open stand in the pending list with their reason.
 
-<!-- Generated by doc/tables.py from the clean-clone sign-off of afbf01f. Edit the script, not this table. -->
+The two regulator phase-margin rows are the worst over all four taps. The ring-halted row takes the loop gain with path B open, when only the feedback string loads vcal, and with path B closed on the ring held in its preset. The ring-running row loads vcal with the running ring's current and conductance, both measured at each tap in the same run. The lowest margin comes at the 1.50 V tap with path B open at every corner.
 
-Figures from the clean-clone sign-off of afbf01f, the worst over every corner and sample of a row.
+<!-- Generated by doc/tables.py from the clean-clone sign-off of 8972b59. Edit the script, not this table. -->
+
+Figures from the clean-clone sign-off of 8972b59, the worst over every corner and sample of a row.
 
 | Parameter | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Static read error after same-corner calibration, 64-cycle window, taps at mean + 3 sigma (model) | at most 25 mV | 17.92 mV | ss_cold | met | model |
-| Static read error, stretch goal (model) | at most 15 mV | 17.92 mV | ss_cold | missed, stretch | model |
-| Read error after a 40 C change since calibration, stretch goal (model) | at most 30 mV | 46.02 mV | ff_hot | missed, stretch | model |
+| Static read error after same-corner calibration, 64-cycle window, taps at mean + 3 sigma (model) | at most 25 mV | 19.99 mV | ss_cold | met | model |
+| Static read error, stretch goal (model) | at most 15 mV | 19.99 mV | ss_cold | missed, stretch | model |
+| Read error after a 40 C change since calibration, stretch goal (model) | at most 30 mV | 47.19 mV | ff_hot | missed, stretch | model |
 | Model 64-cycle counts at 1.50, 1.80 and 1.95 V against the ring core's (extracted once drawn) | at most 1 % | 0.3477 % | ss_cold | met | model |
 | 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference (ring core, extracted once drawn) | at most 3 counts | 1.874 counts | ss_cold | met | extracted ring core and count buffer |
 | Ring frequency with its rail at 1.95 V, at both ends of the temperature range | at most 500 MHz | 313.2 MHz | ff_hot, -40 C | met | extracted ring core and count buffer |
-| 1.50 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +5.93 mV | ss_cold, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.65 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +5.517 mV | tt, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.80 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +6.342 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| 1.95 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +7.305 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator phase margin, ring halted | at least 50 deg | 63.14 deg | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator phase margin, ring running | at least 50 deg | 56.98 deg | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Regulator start-up and tap-step settling to within 2 mV, the worst of enable and each tap step | at most 500 ns | 444 ns | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| 1.50 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +7.242 mV | ss_cold, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.65 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +6.861 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.80 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +7.587 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| 1.95 V tap error, loaded by the running ring, untrimmed, mean +- 3 sigma of 20 mismatch samples | within ±12 mV | +8.285 mV | ff_hot, 3sigma of 20 samples | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator phase margin, ring halted | at least 50 deg | 55.91 deg | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator phase margin, ring running | at least 50 deg | 63.8 deg | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Regulator start-up and tap-step settling to within 2 mV, the worst of enable and each tap step | at most 500 ns | 428 ns | tt | met | extracted ring core and count buffer, other blocks schematic |
 | 16-cycle calibration done, from reset release | at most 3.5 us | 3.48 us | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Static 1.70 V read after a 16-cycle calibration | within ±45 mV | -4.93 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Calibration-mode power from the analog supply | at most 1.4 mW | 0.664 mW | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Main function at typical alone: reset, 64-cycle calibration, then a static 1.70 V read, whole circuit on transistors with the logic in d_cosim | within ±25 mV | -6.281 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop 1.80 to 1.65 V every 20 ns: 64 pulses of 4 ns at 0 ns delay, error against the rail's mean over the aperture | within ±30 mV | +6.45 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 5 ns delay | within ±30 mV | +0.279 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 10 ns delay | within ±30 mV | -7.209 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Triangular droop read, 15 ns delay | within ±30 mV | -6.843 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Static 1.70 V read after a 16-cycle calibration | within ±45 mV | -6.389 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Calibration-mode power from the analog supply | at most 1.4 mW | 0.6634 mW | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Main function at typical alone: reset, 64-cycle calibration, then a static 1.70 V read, whole circuit on transistors with the logic in d_cosim | within ±25 mV | -6.071 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop 1.80 to 1.65 V every 20 ns: 64 pulses of 4 ns at 0 ns delay, error against the rail's mean over the aperture | within ±30 mV | +3.541 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 5 ns delay | within ±30 mV | +0.49 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 10 ns delay | within ±30 mV | -7.034 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Triangular droop read, 15 ns delay | within ±30 mV | -9.587 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
 | Self-checking logic bench around the behavioural ring model: failed checks | at most 0 checks | 0 checks | no corner | met | RTL |
 | Reset test in Icarus: outputs unknown after reset | at most 0 outputs | 0 outputs | no corner | met | RTL |
 | Stock OpenROAD flow: detailed-route violations | at most 0 violations | 0 violations | no corner | met | flow |
@@ -173,16 +175,16 @@ Figures from the clean-clone sign-off of afbf01f, the worst over every corner an
 | Worst hold slack at the slow corner with a 5% derate | at least 0 ns | 0.276 ns | no corner | met | flow |
 | Worst setup slack at the fast corner with a 5% derate | at least 0 ns | 1.657 ns | no corner | met | flow |
 | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | 0.185 ns | no corner | met | flow |
-| Lowest vring from a reset during the 1.95 V tap, released at once, through the restart and path B closing again | at least -0.1 V | -0.05817 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Lowest vring from a reset during the 1.95 V tap, released at once, through the restart and path B closing again | at least -0.1 V | -0.05903 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
 | Current through the vmon pin, either way, with vdda, vccd or vmon held at 0 through 10 ohm and the others at their maximum | at most 10 uA | 0.0255 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
-| Current through the vdda pin, either way, while vdda is held at 0 through 10 ohm with vccd and vmon at their maximum | at most 10 uA | 0.00162 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Current through the vdda pin, either way, while vdda is held at 0 through 10 ohm with vccd and vmon at their maximum | at most 10 uA | 0.001619 uA | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
 | Level shifters whose output is high while vccd is held at 0 through 10 ohm with vdda and vmon at their maximum | at most 0 shifters | 0 shifters | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Lowest vring over every power-sequence case | at least -0.1 V | -4.265e-08 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Lowest vring over every power-sequence case | at least -0.1 V | -1.429e-08 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
 | Highest vring over every power-sequence case | at most 1.98 V | 1.3 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
 | vdda rising 500 ns after reset release: calibration done over a table whose first window opened before vdda was valid (0 or 1) | at most 0 flag | 0 flag | tt | met | extracted ring core and count buffer, other blocks schematic |
-| Static 1.70 V read after a 16-cycle calibration that waited for a late vdda | within ±45 mV | -11.41 mV | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
-| Lowest vring over power-up in reset, path B on, path A on, a count clear and a reset in measurement mode (whole circuit) | at least -0.1 V | -0.04989 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
-| Highest vring over the same mode changes (whole circuit) | at most 1.98 V | 1.953 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
+| Static 1.70 V read after a 16-cycle calibration that waited for a late vdda | within ±45 mV | -16.05 mV | tt | met | extracted ring core and count buffer, other blocks schematic |
+| Lowest vring over power-up in reset, path B on, path A on, a count clear and a reset in measurement mode (whole circuit) | at least -0.1 V | -0.05834 V | ff_hot | met | extracted ring core and count buffer, other blocks schematic |
+| Highest vring over the same mode changes (whole circuit) | at most 1.98 V | 1.946 V | ss_cold | met | extracted ring core and count buffer, other blocks schematic |
 | Counted edges while the ring is held, with the held phase stepped through the count buffer's threshold and vmon and vccd moving | at most 0 counts | 0 counts | tt | met | extracted ring core and count buffer |
 | Held-phase creep a 10 us gap, 16 apertures against the same train at 20 ns spacing | within ±0.0156 counts | +0.007113 counts | ff_hot | met | extracted ring core and count buffer |
 | Held-phase creep over the 300 us read-time limit, one hold against the same train read at once | within ±0.3 counts | +0.1259 counts | ff_hot | met | extracted ring core and count buffer |
@@ -193,7 +195,7 @@ Figures from the clean-clone sign-off of afbf01f, the worst over every corner an
 | Host's fine count of the pulsed ring at vring 1.50 V at the end of its train, less the bench's count and fraction of a cycle at resume | within ±0.1 counts | +0.1313 counts | tt, level 1.5 | missed, open (`elast:spec:gating_fine_count_error_*` in the pending list) | extracted ring core and count buffer |
 | Host's fine count of the pulsed ring at vring 1.95 V at the end of its train, less the bench's count and fraction of a cycle at resume | within ±0.1 counts | +0.0779 counts | ss_cold | met, open (`elast:spec:gating_fine_count_error_*` in the pending list) | extracted ring core and count buffer |
 | Per-pulse aperture error with device mismatch: 32 pulses of 4 ns against one 128 ns window at vring 1.50 V, 3 fixed-seed samples | within ±20 ps | -29.03 ps | tt, sample 1 | missed, open (`elast:spec:gating_pulse_error_mismatch` in the pending list) | extracted ring core and count buffer |
-| Tap error in the model, worst tap at its mean plus or minus 3 sigma over 30 regulator copies at the operating point (model) | at most 12 mV | 6.295 mV | ff_hot | met | model |
+| Tap error in the model, worst tap at its mean plus or minus 3 sigma over 30 regulator copies at the operating point (model) | at most 12 mV | 7.987 mV | ss_cold | met | model |
 | 128 enable pulses of 4 ns, 20 ns apart, against one continuous 512 ns window: count difference, extracted ring core | at most 3 counts | 1.901 counts | ss_cold | met | extracted ring core and count buffer |
 | Model 64-cycle counts at 1.55, 1.65 and 1.85 V, between the levels of its ring runs, against the ring core's own 1280 ns apertures (model against extracted ring core) | at most 1 % | 0.3517 % | ss_cold | met | model |
 
@@ -216,13 +218,13 @@ Static read accuracy over the whole rail and every combination of tap errors is 
 
 A read is the host's own conversion of the count that the model predicts, and the error is the read minus the rail. The model scans the rail from 1.50 to 1.95 V in 10 mV steps and takes each read both ways, as one 64-cycle aperture and as 64 pulses of 4 ns, and the worse of the two is the figure of row static_read_error. The same reads after a 40 C change of temperature since calibration, inside -40 to 125 C, give drift_read_error. For those the model repeats its ring runs at the new temperature, at all eight levels, and keeps the per-pulse error, creep and jitter of the calibration temperature. In the same run the model's 64-cycle counts at 1.50, 1.80 and 1.95 V are compared with the extracted core's counts of one 1280 ns aperture (row model_agreement).
 
-The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the clean-clone sign-offs of 1638fd2 and afbf01f a single 64-cycle aperture reads within 10.1 mV at every corner, and the 64-pulse read within 15.3 mV at tt, 17.9 mV at ss_cold and 14.9 mV at ff_hot, against 25 mV. Quantization, the state weights and the table curvature alone cost 4.1 to 6.1 mV. The per-pulse error of the folded ring core (-70 to +52 ps in the model's 4- and 16-pulse runs) is the largest term, and without it the pulsed reads stay within 11.1 mV.
+The model report under `doc/` (written by `make model-report` from the sign-off run's logs) gives every parameter and the static error with one term taken out at a time. In the clean-clone sign-off of 8972b59 a single 64-cycle aperture reads within 12.8 mV at every corner, and the 64-pulse read within 18.6 mV at tt, 20.0 mV at ss_cold and 15.9 mV at ff_hot, against 25 mV. Quantization, the state weights and the table curvature alone cost 4.1 to 6.1 mV. The per-pulse error of the folded ring core (-70 to +52 ps in the model's 4- and 16-pulse runs) is the largest term, and without it the pulsed reads stay within 13.5 mV.
 
-The model's tap copies were compared with the taps bench by hand at tt on the schematic: sigma 1.25 to 2.01 mV against 1.56 to 2.16 mV, and the 1.50 V mean -0.5 mV against +2.4 mV. The model's tap term is therefore a little optimistic at 1.50 V.
+In the same run the model's tap copies have a sigma of 1.63 to 2.58 mV against 1.78 to 2.57 mV in the taps rows, and a 1.50 V mean of -0.80 to -0.90 mV against +0.88 to +1.08 mV (the model report's Taps section). The model's tap term is therefore a little optimistic at 1.50 V.
 
 ## Calibration records
 
-`make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record under `doc/` names the commit and command that made it, and the model report sets its counts beside the model's. On the folded core with the phase read-out every read at tt and ss_cold is within 8.7 mV, but at ff_hot the counts fall short of the model's from 1.60 V up and the reads reach -37.6 mV (64 pulses, 1.75 V) and -34.5 mV (one aperture, 1.70 V), outside the ±25 mV of the static read. The cause is not found yet; the item stands in the pending list.
+`make calibration-records` runs the whole circuit on transistors at tt, ss_cold and ff_hot outside CI, with a full 64-cycle calibration and then static reads from 1.50 to 1.95 V in 50 mV steps, each as 64 pulses of 4 ns and as one 1280 ns aperture. Its record under `doc/` names the commit and command that made it, and the model report sets its counts beside the model's. In the record made at 8972b59 every read at ss_cold is within 8.7 mV. At ff_hot the counts fall short of the model's from 1.70 V up, the table's 1.80 V entry by 9 counts, and the reads reach -102.2 mV (64 pulses, 1.80 V) and +20.2 mV (one aperture, 1.85 V), outside the ±25 mV of the static read at 1.80 V. The tt run's co-simulation fell behind ngspice twice, so the record counts it as failed. Neither cause is found yet, and both items stand in the pending list.
 
 ## Plots
 
@@ -230,11 +232,11 @@ The model's tap copies were compared with the taps bench by hand at tt on the sc
 
 ![Droop reads against the rail's mean](droop_reads.png)
 
-The four droop reads of the droop bench at tt (64 apertures of 4 ns at delays of 0, 5, 10 and 15 ns into the 20 ns triangle from 1.80 to 1.65 V), against the rail's mean over the aperture, with the ±30 mV band of the specification. Counts are turned into volts as above. The picture was drawn by `doc/plots.py` from the droop bench's run.log in the clean-clone sign-off of afbf01f (extracted ring core and count buffers, other blocks schematic, logic in d_cosim).
+The four droop reads of the droop bench at tt (64 apertures of 4 ns at delays of 0, 5, 10 and 15 ns into the 20 ns triangle from 1.80 to 1.65 V), against the rail's mean over the aperture, with the ±30 mV band of the specification. Counts are turned into volts as above. The picture was drawn by `doc/plots.py` from the droop bench's run.log in the clean-clone sign-off of 8972b59 (extracted ring core and count buffers, other blocks schematic, logic in d_cosim).
 
 ![Count against vring](count_vs_vring.png)
 
-The count of a 64-cycle window against vring at tt, ss_cold and ff_hot, as the model's f(V) times 1280 ns, with the four table points of a calibration at the taps' nominal voltages. Drawn by `doc/plots.py` from the model bench's frequency.csv and table.csv in the clean-clone sign-off of afbf01f (model, from ring runs on the extracted ring core and count buffers).
+The count of a 64-cycle window against vring at tt, ss_cold and ff_hot, as the model's f(V) times 1280 ns, with the four table points of a calibration at the taps' nominal voltages. Drawn by `doc/plots.py` from the model bench's frequency.csv and table.csv in the clean-clone sign-off of 8972b59 (model, from ring runs on the extracted ring core and count buffers).
 
 ![Model read error](model_read_error.png)
 
