@@ -7,6 +7,10 @@ import sys
 TAP_VOLTS = (1.50, 1.65, 1.80, 1.95)
 CLOCK_NS = 20.0
 
+# ngspice's message when the d_cosim logic has passed a time step that ngspice then rejected.
+# A run log that carries it comes from a failed run.
+COSIM_BEHIND = "XSPICE time is behind vtime"
+
 # Fraction of a ring period from enable to the first counted edge, for whole-count reads. The ring
 # bench gives 0.32 to 0.37 over every corner, level and both temperature ends.
 START_PHASE = 0.34

@@ -13,7 +13,6 @@ from elast_model import host
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RECORD_RAILS = [round(1.50 + 0.05 * step, 2) for step in range(10)]
-BEHIND = "XSPICE time is behind vtime"
 
 
 class Replay(bench.Runner):
@@ -156,7 +155,7 @@ def records_table(corners, records_folder):
         log = os.path.join(records_folder, name, "run.log")
         with open(log) as source:
             text = source.read()
-        if BEHIND in text:
+        if host.COSIM_BEHIND in text:
             lines.append(f"| {name} | the record's run failed: its co-simulation fell behind ngspice | | | | |")
             continue
         values = host.figures(text)

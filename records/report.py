@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "host"))
 import elast_host  # noqa: E402
 
 BENCH = "calibration_records"
-BEHIND = "XSPICE time is behind vtime:"
 LEVELS = ("1v50", "1v55", "1v60", "1v65", "1v70", "1v75", "1v80", "1v85", "1v90", "1v95")
 WINDOW_CYCLES = 64
 
@@ -42,9 +41,9 @@ def read_run(run_folder):
     problems = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
     if problems:
         raise RunFailure("the deck printed: " + "; ".join(problems[:5]))
-    behind = text.count(BEHIND)
+    behind = text.count(elast_host.COSIM_BEHIND)
     if behind:
-        times = [float(time) * 1e6 for time in re.findall(BEHIND + r"\s*XSPICE\s+([-+0-9.eE]+)", text)]
+        times = [float(time) * 1e6 for time in re.findall(elast_host.COSIM_BEHIND + r":\s*XSPICE\s+([-+0-9.eE]+)", text)]
         shown = f" (at {', '.join(f'{time:.2f}' for time in times)} us)" if len(times) == behind else ""
         raise RunFailure(f"the logic's co-simulation fell behind ngspice {behind} times{shown}, so its state may be wrong")
     try:
